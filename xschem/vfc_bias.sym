@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -110 100 -110 {}
+L 4 -100 110 100 110 {}
+L 4 -100 -110 -100 110 {}
+L 4 100 -110 100 110 {}
+T {@symname} -40 -6 0 0 0.3 0.3 {}
+T {@name} 105 -130 0 0 0.2 0.2 {}
+B 5 -122.5 -82.5 -117.5 -77.5 {name=VDD dir=inout}
+L 4 -120 -80 -100 -80 {}
+T {VDD} -95 -84 0 0 0.2 0.2 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=VSS dir=inout}
+L 4 -120 -40 -100 -40 {}
+T {VSS} -95 -44 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=IREF dir=in}
+L 4 -120 0 -100 0 {}
+T {IREF} -95 -4 0 0 0.2 0.2 {}
+B 5 117.5 -82.5 122.5 -77.5 {name=VBN dir=out}
+L 4 120 -80 100 -80 {}
+T {VBN} 95 -84 0 1 0.2 0.2 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=VBNC dir=out}
+L 4 120 -40 100 -40 {}
+T {VBNC} 95 -44 0 1 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=VBP dir=out}
+L 4 120 0 100 0 {}
+T {VBP} 95 -4 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=VBPC dir=out}
+L 4 120 40 100 40 {}
+T {VBPC} 95 36 0 1 0.2 0.2 {}

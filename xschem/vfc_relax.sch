@@ -1,0 +1,442 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -560 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -520 0 0 {name=p3 lab=IOUTP}
+C {ipin.sym} -300 -480 0 0 {name=p4 lab=IOUTN}
+C {opin.sym} -300 -440 0 0 {name=p5 lab=VCM}
+C {ipin.sym} -300 -400 0 0 {name=p6 lab=VBN}
+C {ipin.sym} -300 -360 0 0 {name=p7 lab=VBNC}
+C {ipin.sym} -300 -320 0 0 {name=p8 lab=VBP}
+C {ipin.sym} -300 -280 0 0 {name=p9 lab=VBPC}
+C {ipin.sym} -300 -240 0 0 {name=p10 lab=Q}
+C {ipin.sym} -300 -200 0 0 {name=p11 lab=QB}
+C {ipin.sym} -300 -160 0 0 {name=p12 lab=EN}
+C {opin.sym} -300 -120 0 0 {name=p13 lab=VC1}
+C {opin.sym} -300 -80 0 0 {name=p14 lab=VC2}
+T {OUTPUT DIODES AND COPIES} 0 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -640 0 0 {name=MDP
+W=60
+L=8
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -610 0 1 {name=l1 sig_type=std_logic lab=IOUTP}
+C {lab_pin.sym} -20 -640 0 0 {name=l2 sig_type=std_logic lab=IOUTP}
+C {lab_pin.sym} 20 -670 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -640 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {lvt diode, 480 um2 for the f0 spread} 130 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=MDN
+W=60
+L=8
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -470 0 1 {name=l5 sig_type=std_logic lab=IOUTN}
+C {lab_pin.sym} -20 -500 0 0 {name=l6 sig_type=std_logic lab=IOUTN}
+C {lab_pin.sym} 20 -530 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -500 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {matched to MDP} 130 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -360 0 0 {name=MCP
+W=60
+L=8
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -330 0 1 {name=l9 sig_type=std_logic lab=YS}
+C {lab_pin.sym} -20 -360 0 0 {name=l10 sig_type=std_logic lab=IOUTP}
+C {lab_pin.sym} 20 -390 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -360 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {IP into the charge node} 130 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=MCN
+W=60
+L=8
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -190 0 1 {name=l13 sig_type=std_logic lab=X}
+C {lab_pin.sym} -20 -220 0 0 {name=l14 sig_type=std_logic lab=IOUTN}
+C {lab_pin.sym} 20 -250 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -220 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {IN into the subtractor} 130 -230 0 0 0.25 0.25 {}
+T {I0 AND SUBTRACTOR} 560 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -640 0 0 {name=MI0
+W=4.6
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -670 0 1 {name=l17 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 540 -640 0 0 {name=l18 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 580 -610 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 -640 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {I0 = 2.2 Is from the 10 uA unit} 690 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -500 0 0 {name=MI0C
+W=4.6
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -530 0 1 {name=l21 sig_type=std_logic lab=X}
+C {lab_pin.sym} 540 -500 0 0 {name=l22 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 580 -470 0 1 {name=l23 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 580 -500 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {cascode, I0 free of Vx} 690 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -360 0 0 {name=MX
+W=60
+L=8
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -330 0 1 {name=l25 sig_type=std_logic lab=X}
+C {lab_pin.sym} 540 -360 0 0 {name=l26 sig_type=std_logic lab=X}
+C {lab_pin.sym} 580 -390 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 -360 0 1 {name=l28 sig_type=std_logic lab=VDD}
+T {diode takes I0 - IN} 690 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -220 0 0 {name=MXC
+W=60
+L=8
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -190 0 1 {name=l29 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 540 -220 0 0 {name=l30 sig_type=std_logic lab=X}
+C {lab_pin.sym} 580 -250 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 -220 0 1 {name=l32 sig_type=std_logic lab=VDD}
+T {matched to MX} 690 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -80 0 0 {name=MCAS
+W=40
+L=0.5
+nf=2
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -50 0 1 {name=l33 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 540 -80 0 0 {name=l34 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 580 -110 0 1 {name=l35 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 580 -80 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {wide, low Vsg leaves the copies 0.3 V} 690 -90 0 0 0.25 0.25 {}
+T {STEERING} 1120 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -640 0 0 {name=MS1P
+W=2
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 -610 0 1 {name=l37 sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 1100 -640 0 0 {name=l38 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1140 -670 0 1 {name=l39 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 1140 -640 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {on while Q low} 1250 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -500 0 0 {name=MS1N
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 -530 0 1 {name=l41 sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 1100 -500 0 0 {name=l42 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1140 -470 0 1 {name=l43 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 1140 -500 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {low half of the ramp} 1250 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -360 0 0 {name=MS2P
+W=2
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 -330 0 1 {name=l45 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 1100 -360 0 0 {name=l46 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1140 -390 0 1 {name=l47 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 1140 -360 0 1 {name=l48 sig_type=std_logic lab=VDD}
+T {on while Q high} 1250 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -220 0 0 {name=MS2N
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 -250 0 1 {name=l49 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 1100 -220 0 0 {name=l50 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1140 -190 0 1 {name=l51 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 1140 -220 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {low half of the ramp} 1250 -230 0 0 0.25 0.25 {}
+T {DISCHARGE} 1680 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -640 0 0 {name=MD1
+W=2
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -670 0 1 {name=l53 sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 1660 -640 0 0 {name=l54 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1700 -610 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 -640 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {empties C1 within 5 ns} 1810 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=MD2
+W=2
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -530 0 1 {name=l57 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 1660 -500 0 0 {name=l58 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1700 -470 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 -500 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {empties C2 within 5 ns} 1810 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -360 0 0 {name=MGP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -330 0 1 {name=l61 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1660 -360 0 0 {name=l62 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1700 -390 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 -360 0 1 {name=l64 sig_type=std_logic lab=VDD}
+T {NAND(QB, EN), minimum} 1810 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -220 0 0 {name=MGP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -190 0 1 {name=l65 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1660 -220 0 0 {name=l66 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1700 -250 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 -220 0 1 {name=l68 sig_type=std_logic lab=VDD}
+T {minimum} 1810 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -80 0 0 {name=MGN1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -110 0 1 {name=l69 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1660 -80 0 0 {name=l70 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1700 -50 0 1 {name=l71 sig_type=std_logic lab=d1s}
+C {lab_pin.sym} 1700 -80 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {two in series, 2x width} 1810 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 60 0 0 {name=MGN2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 30 0 1 {name=l73 sig_type=std_logic lab=d1s}
+C {lab_pin.sym} 1660 60 0 0 {name=l74 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1700 90 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 60 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {two in series, 2x width} 1810 50 0 0 0.25 0.25 {}
+T {CAPACITORS} 2240 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -640 0 0 {name=C1
+model=cap_mim_m3_1
+W=37.8
+L=37.8
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2240 -670 0 1 {name=l77 sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 2240 -610 0 1 {name=l78 sig_type=std_logic lab=VSS}
+T {C Vth = I0 (1 - 2 td f0) / (2 f0)} 2370 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -500 0 0 {name=C2
+model=cap_mim_m3_1
+W=37.8
+L=37.8
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2240 -530 0 1 {name=l79 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 2240 -470 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {matched to C1} 2370 -510 0 0 0.25 0.25 {}
+T {COMMON-MODE SENSE} 2800 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -640 0 0 {name=MSP
+W=15
+L=8
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -610 0 1 {name=l81 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 2780 -640 0 0 {name=l82 sig_type=std_logic lab=IOUTP}
+C {lab_pin.sym} 2820 -670 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -640 0 1 {name=l84 sig_type=std_logic lab=VDD}
+T {one finger of MDP} 2930 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -500 0 0 {name=MSN
+W=15
+L=8
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -470 0 1 {name=l85 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 2780 -500 0 0 {name=l86 sig_type=std_logic lab=IOUTN}
+C {lab_pin.sym} 2820 -530 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -500 0 1 {name=l88 sig_type=std_logic lab=VDD}
+T {one finger of MDN} 2930 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -360 0 0 {name=MNS
+W=2
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -390 0 1 {name=l89 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 2780 -360 0 0 {name=l90 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 2820 -330 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -360 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {sums (IP + IN) / 4} 2930 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -220 0 0 {name=MNS2
+W=2
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -250 0 1 {name=l93 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2780 -220 0 0 {name=l94 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 2820 -190 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -220 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {matched to MNS} 2930 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -80 0 0 {name=MPQ
+W=20
+L=6
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -50 0 1 {name=l97 sig_type=std_logic lab=rq}
+C {lab_pin.sym} 2780 -80 0 0 {name=l98 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2820 -110 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -80 0 1 {name=l100 sig_type=std_logic lab=VDD}
+T {replica, one finger of a 2Is source} 2930 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 60 0 0 {name=MPQC
+W=20
+L=1
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 90 0 1 {name=l101 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2780 60 0 0 {name=l102 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 2820 30 0 1 {name=l103 sig_type=std_logic lab=rq}
+C {lab_pin.sym} 2820 60 0 1 {name=l104 sig_type=std_logic lab=VDD}
+T {one finger of its cascode} 2930 50 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MCC
+W=20
+L=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 170 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 200 0 0 {name=l106 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2820 230 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 200 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {loop pole, about 3.5 pF of gate} 2930 190 0 0 0.25 0.25 {}
+T {WIRE LOAD} 3360 -760 0 0 0.4 0.4 {}
+C {capa.sym} 3360 -640 0 0 {name=CW1
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3360 -670 0 1 {name=l109 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 3360 -610 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 -500 0 0 {name=CW2
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3360 -530 0 1 {name=l111 sig_type=std_logic lab=X}
+C {lab_pin.sym} 3360 -470 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 -360 0 0 {name=CW3
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3360 -390 0 1 {name=l113 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 3360 -330 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 -220 0 0 {name=CW4
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3360 -250 0 1 {name=l115 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 3360 -190 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 -80 0 0 {name=CW5
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3360 -110 0 1 {name=l117 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 3360 -50 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 60 0 0 {name=CW6
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3360 30 0 1 {name=l119 sig_type=std_logic lab=d1s}
+C {lab_pin.sym} 3360 90 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 200 0 0 {name=CW7
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3360 170 0 1 {name=l121 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 3360 230 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 340 0 0 {name=CW8
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3360 310 0 1 {name=l123 sig_type=std_logic lab=rq}
+C {lab_pin.sym} 3360 370 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {1 fF estimated wire load} 3360 -680 0 0 0.25 0.25 {}
