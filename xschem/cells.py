@@ -104,17 +104,23 @@ CELLS["vfc_relax"] = {
             ("MCAS", "pfet_01v8_lvt", "Z VBPC YS VDD", "W=40 L=0.5 nf=2", "wide, low Vsg leaves the copies 0.3 V"),
         ]),
         ("STEERING", [
-            ("MS1P", "pfet_01v8", "VC1 Q Z VDD", "W=2 L=0.15 nf=1", "on while Q low"),
+            ("MS1P", "pfet_01v8", "VC1 QBN Z VDD", "W=2 L=0.15 nf=1", "on while Q low"),
             ("MS1N", "nfet_01v8", "VC1 QB Z VSS", "W=1 L=0.15 nf=1", "low half of the ramp"),
-            ("MS2P", "pfet_01v8", "VC2 QB Z VDD", "W=2 L=0.15 nf=1", "on while Q high"),
+            ("MS2P", "pfet_01v8", "VC2 QN Z VDD", "W=2 L=0.15 nf=1", "on while Q high"),
             ("MS2N", "nfet_01v8", "VC2 Q Z VSS", "W=1 L=0.15 nf=1", "low half of the ramp"),
+        ]),
+        ("LOCAL INVERTERS", [
+            ("MIQP", "pfet_01v8", "QN Q VDD VDD", "W=0.84 L=0.15 nf=1", "minimum, drives MS2P and the NAND"),
+            ("MIQN", "nfet_01v8", "QN Q VSS VSS", "W=0.42 L=0.15 nf=1", "minimum"),
+            ("MIBP", "pfet_01v8", "QBN QB VDD VDD", "W=0.84 L=0.15 nf=1", "minimum, drives MS1P"),
+            ("MIBN", "nfet_01v8", "QBN QB VSS VSS", "W=0.42 L=0.15 nf=1", "minimum"),
         ]),
         ("DISCHARGE", [
             ("MD1", "nfet_01v8", "VC1 D1 VSS VSS", "W=2 L=0.15 nf=1", "empties C1 within 5 ns"),
             ("MD2", "nfet_01v8", "VC2 QB VSS VSS", "W=2 L=0.15 nf=1", "empties C2 within 5 ns"),
-            ("MGP1", "pfet_01v8", "D1 QB VDD VDD", "W=0.84 L=0.15 nf=1", "NAND(QB, EN), minimum"),
+            ("MGP1", "pfet_01v8", "D1 QN VDD VDD", "W=0.84 L=0.15 nf=1", "NAND(QN, EN), minimum"),
             ("MGP2", "pfet_01v8", "D1 EN VDD VDD", "W=0.84 L=0.15 nf=1", "minimum"),
-            ("MGN1", "nfet_01v8", "D1 QB d1s VSS", "W=0.84 L=0.15 nf=1", "two in series, 2x width"),
+            ("MGN1", "nfet_01v8", "D1 QN d1s VSS", "W=0.84 L=0.15 nf=1", "two in series, 2x width"),
             ("MGN2", "nfet_01v8", "d1s EN VSS VSS", "W=0.84 L=0.15 nf=1", "two in series, 2x width"),
         ]),
         ("CAPACITORS", [
@@ -180,11 +186,17 @@ CELLS["vfc_latch"] = {
             ("M11", "nfet_01v8", "qb_core S VSS VSS", "W=0.42 L=0.15 nf=1", "one device pulls down, minimum"),
             ("M12", "nfet_01v8", "qb_core q_core VSS VSS", "W=0.42 L=0.15 nf=1", "one device pulls down, minimum"),
         ]),
-        ("OUTPUT DRIVERS", [
-            ("M13", "pfet_01v8", "QB q_core VDD VDD", "W=1.26 L=0.15 nf=1", "30 fF switch load"),
-            ("M14", "nfet_01v8", "QB q_core VSS VSS", "W=0.64 L=0.15 nf=1", "30 fF switch load"),
-            ("M15", "pfet_01v8", "Q QB VDD VDD", "W=1.26 L=0.15 nf=1", "30 fF switch load and buffer"),
-            ("M16", "nfet_01v8", "Q QB VSS VSS", "W=0.64 L=0.15 nf=1", "30 fF switch load and buffer"),
+        ("Q OUTPUT FROM Q_CORE", [
+            ("M13", "pfet_01v8", "qn_int q_core VDD VDD", "W=0.84 L=0.15 nf=1", "light load on the core"),
+            ("M14", "nfet_01v8", "qn_int q_core VSS VSS", "W=0.42 L=0.15 nf=1", "light load on the core"),
+            ("M15", "pfet_01v8", "Q qn_int VDD VDD", "W=1.26 L=0.15 nf=1", "30 fF switch load and buffer"),
+            ("M16", "nfet_01v8", "Q qn_int VSS VSS", "W=0.64 L=0.15 nf=1", "30 fF switch load and buffer"),
+        ]),
+        ("QB OUTPUT FROM QB_CORE", [
+            ("M21", "pfet_01v8", "qbn_int qb_core VDD VDD", "W=0.84 L=0.15 nf=1", "light load on the core"),
+            ("M22", "nfet_01v8", "qbn_int qb_core VSS VSS", "W=0.42 L=0.15 nf=1", "light load on the core"),
+            ("M23", "pfet_01v8", "QB qbn_int VDD VDD", "W=1.26 L=0.15 nf=1", "30 fF switch load"),
+            ("M24", "nfet_01v8", "QB qbn_int VSS VSS", "W=0.64 L=0.15 nf=1", "30 fF switch load"),
         ]),
         ("FOUT BUFFER", [
             ("M17", "pfet_01v8", "fout_b Q VDD VDD", "W=0.84 L=0.15 nf=1", "light load on Q, minimum"),

@@ -171,33 +171,33 @@ C {lab_pin.sym} 1100 -220 0 0 {name=l46 sig_type=std_logic lab=q_core}
 C {lab_pin.sym} 1140 -190 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1140 -220 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {one device pulls down, minimum} 1250 -230 0 0 0.25 0.25 {}
-T {OUTPUT DRIVERS} 1680 -760 0 0 0.4 0.4 {}
+T {Q OUTPUT FROM Q_CORE} 1680 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 -640 0 0 {name=M13
-W=1.26
+W=0.84
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -610 0 1 {name=l49 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1700 -610 0 1 {name=l49 sig_type=std_logic lab=qn_int}
 C {lab_pin.sym} 1660 -640 0 0 {name=l50 sig_type=std_logic lab=q_core}
 C {lab_pin.sym} 1700 -670 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 -640 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {30 fF switch load} 1810 -650 0 0 0.25 0.25 {}
+T {light load on the core} 1810 -650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=M14
-W=0.64
+W=0.42
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -530 0 1 {name=l53 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1700 -530 0 1 {name=l53 sig_type=std_logic lab=qn_int}
 C {lab_pin.sym} 1660 -500 0 0 {name=l54 sig_type=std_logic lab=q_core}
 C {lab_pin.sym} 1700 -470 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 -500 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {30 fF switch load} 1810 -510 0 0 0.25 0.25 {}
+T {light load on the core} 1810 -510 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 -360 0 0 {name=M15
 W=1.26
 L=0.15
@@ -207,7 +207,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1700 -330 0 1 {name=l57 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1660 -360 0 0 {name=l58 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1660 -360 0 0 {name=l58 sig_type=std_logic lab=qn_int}
 C {lab_pin.sym} 1700 -390 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 -360 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {30 fF switch load and buffer} 1810 -370 0 0 0.25 0.25 {}
@@ -220,12 +220,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1700 -250 0 1 {name=l61 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1660 -220 0 0 {name=l62 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1660 -220 0 0 {name=l62 sig_type=std_logic lab=qn_int}
 C {lab_pin.sym} 1700 -190 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 -220 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {30 fF switch load and buffer} 1810 -230 0 0 0.25 0.25 {}
-T {FOUT BUFFER} 2240 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 -640 0 0 {name=M17
+T {QB OUTPUT FROM QB_CORE} 2240 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -640 0 0 {name=M21
 W=0.84
 L=0.15
 nf=1
@@ -233,12 +233,12 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -610 0 1 {name=l65 sig_type=std_logic lab=fout_b}
-C {lab_pin.sym} 2220 -640 0 0 {name=l66 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2260 -610 0 1 {name=l65 sig_type=std_logic lab=qbn_int}
+C {lab_pin.sym} 2220 -640 0 0 {name=l66 sig_type=std_logic lab=qb_core}
 C {lab_pin.sym} 2260 -670 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2260 -640 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {light load on Q, minimum} 2370 -650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 -500 0 0 {name=M18
+T {light load on the core} 2370 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -500 0 0 {name=M22
 W=0.42
 L=0.15
 nf=1
@@ -246,12 +246,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -530 0 1 {name=l69 sig_type=std_logic lab=fout_b}
-C {lab_pin.sym} 2220 -500 0 0 {name=l70 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2260 -530 0 1 {name=l69 sig_type=std_logic lab=qbn_int}
+C {lab_pin.sym} 2220 -500 0 0 {name=l70 sig_type=std_logic lab=qb_core}
 C {lab_pin.sym} 2260 -470 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2260 -500 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {light load on Q, minimum} 2370 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 -360 0 0 {name=M19
+T {light load on the core} 2370 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -360 0 0 {name=M23
 W=1.26
 L=0.15
 nf=1
@@ -259,12 +259,12 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -330 0 1 {name=l73 sig_type=std_logic lab=FOUT}
-C {lab_pin.sym} 2220 -360 0 0 {name=l74 sig_type=std_logic lab=fout_b}
+C {lab_pin.sym} 2260 -330 0 1 {name=l73 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2220 -360 0 0 {name=l74 sig_type=std_logic lab=qbn_int}
 C {lab_pin.sym} 2260 -390 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2260 -360 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {25 fF counter input and wire} 2370 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 -220 0 0 {name=M20
+T {30 fF switch load} 2370 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -220 0 0 {name=M24
 W=0.64
 L=0.15
 nf=1
@@ -272,59 +272,126 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -250 0 1 {name=l77 sig_type=std_logic lab=FOUT}
-C {lab_pin.sym} 2220 -220 0 0 {name=l78 sig_type=std_logic lab=fout_b}
+C {lab_pin.sym} 2260 -250 0 1 {name=l77 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2220 -220 0 0 {name=l78 sig_type=std_logic lab=qbn_int}
 C {lab_pin.sym} 2260 -190 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2260 -220 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {25 fF counter input and wire} 2370 -230 0 0 0.25 0.25 {}
-T {WIRE LOAD} 2800 -760 0 0 0.4 0.4 {}
-C {capa.sym} 2800 -640 0 0 {name=CW1
+T {30 fF switch load} 2370 -230 0 0 0.25 0.25 {}
+T {FOUT BUFFER} 2800 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -640 0 0 {name=M17
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -610 0 1 {name=l81 sig_type=std_logic lab=fout_b}
+C {lab_pin.sym} 2780 -640 0 0 {name=l82 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2820 -670 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -640 0 1 {name=l84 sig_type=std_logic lab=VDD}
+T {light load on Q, minimum} 2930 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -500 0 0 {name=M18
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -530 0 1 {name=l85 sig_type=std_logic lab=fout_b}
+C {lab_pin.sym} 2780 -500 0 0 {name=l86 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2820 -470 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -500 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {light load on Q, minimum} 2930 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -360 0 0 {name=M19
+W=1.26
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -330 0 1 {name=l89 sig_type=std_logic lab=FOUT}
+C {lab_pin.sym} 2780 -360 0 0 {name=l90 sig_type=std_logic lab=fout_b}
+C {lab_pin.sym} 2820 -390 0 1 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -360 0 1 {name=l92 sig_type=std_logic lab=VDD}
+T {25 fF counter input and wire} 2930 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -220 0 0 {name=M20
+W=0.64
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -250 0 1 {name=l93 sig_type=std_logic lab=FOUT}
+C {lab_pin.sym} 2780 -220 0 0 {name=l94 sig_type=std_logic lab=fout_b}
+C {lab_pin.sym} 2820 -190 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -220 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {25 fF counter input and wire} 2930 -230 0 0 0.25 0.25 {}
+T {WIRE LOAD} 3360 -760 0 0 0.4 0.4 {}
+C {capa.sym} 3360 -640 0 0 {name=CW1
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 -670 0 1 {name=l81 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 2800 -610 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {capa.sym} 2800 -500 0 0 {name=CW2
+C {lab_pin.sym} 3360 -670 0 1 {name=l97 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3360 -610 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 -500 0 0 {name=CW2
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 -530 0 1 {name=l83 sig_type=std_logic lab=q_stack1}
-C {lab_pin.sym} 2800 -470 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {capa.sym} 2800 -360 0 0 {name=CW3
+C {lab_pin.sym} 3360 -530 0 1 {name=l99 sig_type=std_logic lab=q_stack1}
+C {lab_pin.sym} 3360 -470 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 -360 0 0 {name=CW3
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 -390 0 1 {name=l85 sig_type=std_logic lab=q_stack2}
-C {lab_pin.sym} 2800 -330 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {capa.sym} 2800 -220 0 0 {name=CW4
+C {lab_pin.sym} 3360 -390 0 1 {name=l101 sig_type=std_logic lab=q_stack2}
+C {lab_pin.sym} 3360 -330 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 -220 0 0 {name=CW4
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 -250 0 1 {name=l87 sig_type=std_logic lab=q_core}
-C {lab_pin.sym} 2800 -190 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {capa.sym} 2800 -80 0 0 {name=CW5
+C {lab_pin.sym} 3360 -250 0 1 {name=l103 sig_type=std_logic lab=q_core}
+C {lab_pin.sym} 3360 -190 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 -80 0 0 {name=CW5
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 -110 0 1 {name=l89 sig_type=std_logic lab=qb_core}
-C {lab_pin.sym} 2800 -50 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {capa.sym} 2800 60 0 0 {name=CW6
+C {lab_pin.sym} 3360 -110 0 1 {name=l105 sig_type=std_logic lab=qb_core}
+C {lab_pin.sym} 3360 -50 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 60 0 0 {name=CW6
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 30 0 1 {name=l91 sig_type=std_logic lab=qb_stack}
-C {lab_pin.sym} 2800 90 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {capa.sym} 2800 200 0 0 {name=CW7
+C {lab_pin.sym} 3360 30 0 1 {name=l107 sig_type=std_logic lab=qb_stack}
+C {lab_pin.sym} 3360 90 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 200 0 0 {name=CW7
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 170 0 1 {name=l93 sig_type=std_logic lab=fout_b}
-C {lab_pin.sym} 2800 230 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {1 fF estimated wire load} 2800 -680 0 0 0.25 0.25 {}
+C {lab_pin.sym} 3360 170 0 1 {name=l109 sig_type=std_logic lab=qn_int}
+C {lab_pin.sym} 3360 230 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {capa.sym} 3360 340 0 0 {name=CW8
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3360 310 0 1 {name=l111 sig_type=std_logic lab=qbn_int}
+C {lab_pin.sym} 3360 370 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {capa.sym} 3560 -640 0 0 {name=CW9
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3560 -670 0 1 {name=l113 sig_type=std_logic lab=fout_b}
+C {lab_pin.sym} 3560 -610 0 1 {name=l114 sig_type=std_logic lab=VSS}
+T {1 fF estimated wire load} 3360 -680 0 0 0.25 0.25 {}

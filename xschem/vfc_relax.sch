@@ -147,7 +147,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1140 -610 0 1 {name=l37 sig_type=std_logic lab=VC1}
-C {lab_pin.sym} 1100 -640 0 0 {name=l38 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1100 -640 0 0 {name=l38 sig_type=std_logic lab=QBN}
 C {lab_pin.sym} 1140 -670 0 1 {name=l39 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1140 -640 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {on while Q low} 1250 -650 0 0 0.25 0.25 {}
@@ -173,7 +173,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1140 -330 0 1 {name=l45 sig_type=std_logic lab=VC2}
-C {lab_pin.sym} 1100 -360 0 0 {name=l46 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1100 -360 0 0 {name=l46 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 1140 -390 0 1 {name=l47 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1140 -360 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {on while Q high} 1250 -370 0 0 0.25 0.25 {}
@@ -190,34 +190,8 @@ C {lab_pin.sym} 1100 -220 0 0 {name=l50 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1140 -190 0 1 {name=l51 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1140 -220 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {low half of the ramp} 1250 -230 0 0 0.25 0.25 {}
-T {DISCHARGE} 1680 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -640 0 0 {name=MD1
-W=2
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 -670 0 1 {name=l53 sig_type=std_logic lab=VC1}
-C {lab_pin.sym} 1660 -640 0 0 {name=l54 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1700 -610 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 -640 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {empties C1 within 5 ns} 1810 -650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=MD2
-W=2
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 -530 0 1 {name=l57 sig_type=std_logic lab=VC2}
-C {lab_pin.sym} 1660 -500 0 0 {name=l58 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1700 -470 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 -500 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {empties C2 within 5 ns} 1810 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -360 0 0 {name=MGP1
+T {LOCAL INVERTERS} 1680 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -640 0 0 {name=MIQP
 W=0.84
 L=0.15
 nf=1
@@ -225,12 +199,78 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -330 0 1 {name=l61 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1700 -610 0 1 {name=l53 sig_type=std_logic lab=QN}
+C {lab_pin.sym} 1660 -640 0 0 {name=l54 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1700 -670 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 -640 0 1 {name=l56 sig_type=std_logic lab=VDD}
+T {minimum, drives MS2P and the NAND} 1810 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=MIQN
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -530 0 1 {name=l57 sig_type=std_logic lab=QN}
+C {lab_pin.sym} 1660 -500 0 0 {name=l58 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1700 -470 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 -500 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {minimum} 1810 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -360 0 0 {name=MIBP
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -330 0 1 {name=l61 sig_type=std_logic lab=QBN}
 C {lab_pin.sym} 1660 -360 0 0 {name=l62 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1700 -390 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 -360 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {NAND(QB, EN), minimum} 1810 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -220 0 0 {name=MGP2
+T {minimum, drives MS1P} 1810 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -220 0 0 {name=MIBN
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -250 0 1 {name=l65 sig_type=std_logic lab=QBN}
+C {lab_pin.sym} 1660 -220 0 0 {name=l66 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1700 -190 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 -220 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {minimum} 1810 -230 0 0 0.25 0.25 {}
+T {DISCHARGE} 2240 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -640 0 0 {name=MD1
+W=2
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2260 -670 0 1 {name=l69 sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 2220 -640 0 0 {name=l70 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 2260 -610 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2260 -640 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {empties C1 within 5 ns} 2370 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -500 0 0 {name=MD2
+W=2
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2260 -530 0 1 {name=l73 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 2220 -500 0 0 {name=l74 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2260 -470 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2260 -500 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {empties C2 within 5 ns} 2370 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -360 0 0 {name=MGP1
 W=0.84
 L=0.15
 nf=1
@@ -238,12 +278,25 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -190 0 1 {name=l65 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1660 -220 0 0 {name=l66 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1700 -250 0 1 {name=l67 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700 -220 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {minimum} 1810 -230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -80 0 0 {name=MGN1
+C {lab_pin.sym} 2260 -330 0 1 {name=l77 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 2220 -360 0 0 {name=l78 sig_type=std_logic lab=QN}
+C {lab_pin.sym} 2260 -390 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2260 -360 0 1 {name=l80 sig_type=std_logic lab=VDD}
+T {NAND(QN, EN), minimum} 2370 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -220 0 0 {name=MGP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2260 -190 0 1 {name=l81 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 2220 -220 0 0 {name=l82 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2260 -250 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2260 -220 0 1 {name=l84 sig_type=std_logic lab=VDD}
+T {minimum} 2370 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -80 0 0 {name=MGN1
 W=0.84
 L=0.15
 nf=1
@@ -251,12 +304,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -110 0 1 {name=l69 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1660 -80 0 0 {name=l70 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1700 -50 0 1 {name=l71 sig_type=std_logic lab=d1s}
-C {lab_pin.sym} 1700 -80 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {two in series, 2x width} 1810 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 60 0 0 {name=MGN2
+C {lab_pin.sym} 2260 -110 0 1 {name=l85 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 2220 -80 0 0 {name=l86 sig_type=std_logic lab=QN}
+C {lab_pin.sym} 2260 -50 0 1 {name=l87 sig_type=std_logic lab=d1s}
+C {lab_pin.sym} 2260 -80 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {two in series, 2x width} 2370 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 60 0 0 {name=MGN2
 W=0.84
 L=0.15
 nf=1
@@ -264,34 +317,34 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 30 0 1 {name=l73 sig_type=std_logic lab=d1s}
-C {lab_pin.sym} 1660 60 0 0 {name=l74 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1700 90 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 60 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {two in series, 2x width} 1810 50 0 0 0.25 0.25 {}
-T {CAPACITORS} 2240 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -640 0 0 {name=C1
+C {lab_pin.sym} 2260 30 0 1 {name=l89 sig_type=std_logic lab=d1s}
+C {lab_pin.sym} 2220 60 0 0 {name=l90 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2260 90 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2260 60 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {two in series, 2x width} 2370 50 0 0 0.25 0.25 {}
+T {CAPACITORS} 2800 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -640 0 0 {name=C1
 model=cap_mim_m3_1
 W=37.8
 L=37.8
 MF=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2240 -670 0 1 {name=l77 sig_type=std_logic lab=VC1}
-C {lab_pin.sym} 2240 -610 0 1 {name=l78 sig_type=std_logic lab=VSS}
-T {C Vth = I0 (1 - 2 td f0) / (2 f0)} 2370 -650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -500 0 0 {name=C2
+C {lab_pin.sym} 2800 -670 0 1 {name=l93 sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 2800 -610 0 1 {name=l94 sig_type=std_logic lab=VSS}
+T {C Vth = I0 (1 - 2 td f0) / (2 f0)} 2930 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -500 0 0 {name=C2
 model=cap_mim_m3_1
 W=37.8
 L=37.8
 MF=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2240 -530 0 1 {name=l79 sig_type=std_logic lab=VC2}
-C {lab_pin.sym} 2240 -470 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {matched to C1} 2370 -510 0 0 0.25 0.25 {}
-T {COMMON-MODE SENSE} 2800 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -640 0 0 {name=MSP
+C {lab_pin.sym} 2800 -530 0 1 {name=l95 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 2800 -470 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {matched to C1} 2930 -510 0 0 0.25 0.25 {}
+T {COMMON-MODE SENSE} 3360 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -640 0 0 {name=MSP
 W=15
 L=8
 nf=1
@@ -299,12 +352,12 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -610 0 1 {name=l81 sig_type=std_logic lab=NS}
-C {lab_pin.sym} 2780 -640 0 0 {name=l82 sig_type=std_logic lab=IOUTP}
-C {lab_pin.sym} 2820 -670 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 -640 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {one finger of MDP} 2930 -650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -500 0 0 {name=MSN
+C {lab_pin.sym} 3380 -610 0 1 {name=l97 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 3340 -640 0 0 {name=l98 sig_type=std_logic lab=IOUTP}
+C {lab_pin.sym} 3380 -670 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3380 -640 0 1 {name=l100 sig_type=std_logic lab=VDD}
+T {one finger of MDP} 3490 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -500 0 0 {name=MSN
 W=15
 L=8
 nf=1
@@ -312,12 +365,12 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -470 0 1 {name=l85 sig_type=std_logic lab=NS}
-C {lab_pin.sym} 2780 -500 0 0 {name=l86 sig_type=std_logic lab=IOUTN}
-C {lab_pin.sym} 2820 -530 0 1 {name=l87 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 -500 0 1 {name=l88 sig_type=std_logic lab=VDD}
-T {one finger of MDN} 2930 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -360 0 0 {name=MNS
+C {lab_pin.sym} 3380 -470 0 1 {name=l101 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 3340 -500 0 0 {name=l102 sig_type=std_logic lab=IOUTN}
+C {lab_pin.sym} 3380 -530 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3380 -500 0 1 {name=l104 sig_type=std_logic lab=VDD}
+T {one finger of MDN} 3490 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 -360 0 0 {name=MNS
 W=2
 L=2
 nf=1
@@ -325,12 +378,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -390 0 1 {name=l89 sig_type=std_logic lab=NS}
-C {lab_pin.sym} 2780 -360 0 0 {name=l90 sig_type=std_logic lab=NS}
-C {lab_pin.sym} 2820 -330 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 -360 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {sums (IP + IN) / 4} 2930 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -220 0 0 {name=MNS2
+C {lab_pin.sym} 3380 -390 0 1 {name=l105 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 3340 -360 0 0 {name=l106 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 3380 -330 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 -360 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {sums (IP + IN) / 4} 3490 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 -220 0 0 {name=MNS2
 W=2
 L=2
 nf=1
@@ -338,12 +391,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -250 0 1 {name=l93 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2780 -220 0 0 {name=l94 sig_type=std_logic lab=NS}
-C {lab_pin.sym} 2820 -190 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 -220 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {matched to MNS} 2930 -230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -80 0 0 {name=MPQ
+C {lab_pin.sym} 3380 -250 0 1 {name=l109 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 3340 -220 0 0 {name=l110 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 3380 -190 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 -220 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {matched to MNS} 3490 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -80 0 0 {name=MPQ
 W=20
 L=6
 nf=1
@@ -351,12 +404,12 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -50 0 1 {name=l97 sig_type=std_logic lab=rq}
-C {lab_pin.sym} 2780 -80 0 0 {name=l98 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2820 -110 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 -80 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {replica, one finger of a 2Is source} 2930 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 60 0 0 {name=MPQC
+C {lab_pin.sym} 3380 -50 0 1 {name=l113 sig_type=std_logic lab=rq}
+C {lab_pin.sym} 3340 -80 0 0 {name=l114 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 3380 -110 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3380 -80 0 1 {name=l116 sig_type=std_logic lab=VDD}
+T {replica, one finger of a 2Is source} 3490 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 60 0 0 {name=MPQC
 W=20
 L=1
 nf=1
@@ -364,12 +417,12 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 90 0 1 {name=l101 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2780 60 0 0 {name=l102 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 2820 30 0 1 {name=l103 sig_type=std_logic lab=rq}
-C {lab_pin.sym} 2820 60 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {one finger of its cascode} 2930 50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MCC
+C {lab_pin.sym} 3380 90 0 1 {name=l117 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 3340 60 0 0 {name=l118 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 3380 30 0 1 {name=l119 sig_type=std_logic lab=rq}
+C {lab_pin.sym} 3380 60 0 1 {name=l120 sig_type=std_logic lab=VDD}
+T {one finger of its cascode} 3490 50 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 200 0 0 {name=MCC
 W=20
 L=20
 nf=1
@@ -377,66 +430,80 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 170 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2780 200 0 0 {name=l106 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2820 230 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 200 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {loop pole, about 3.5 pF of gate} 2930 190 0 0 0.25 0.25 {}
-T {WIRE LOAD} 3360 -760 0 0 0.4 0.4 {}
-C {capa.sym} 3360 -640 0 0 {name=CW1
+C {lab_pin.sym} 3380 170 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3340 200 0 0 {name=l122 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 3380 230 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 200 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {loop pole, about 3.5 pF of gate} 3490 190 0 0 0.25 0.25 {}
+T {WIRE LOAD} 3920 -760 0 0 0.4 0.4 {}
+C {capa.sym} 3920 -640 0 0 {name=CW1
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -670 0 1 {name=l109 sig_type=std_logic lab=YS}
-C {lab_pin.sym} 3360 -610 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 -500 0 0 {name=CW2
+C {lab_pin.sym} 3920 -670 0 1 {name=l125 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 3920 -610 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {capa.sym} 3920 -500 0 0 {name=CW2
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -530 0 1 {name=l111 sig_type=std_logic lab=X}
-C {lab_pin.sym} 3360 -470 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 -360 0 0 {name=CW3
+C {lab_pin.sym} 3920 -530 0 1 {name=l127 sig_type=std_logic lab=X}
+C {lab_pin.sym} 3920 -470 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {capa.sym} 3920 -360 0 0 {name=CW3
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -390 0 1 {name=l113 sig_type=std_logic lab=x0}
-C {lab_pin.sym} 3360 -330 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 -220 0 0 {name=CW4
+C {lab_pin.sym} 3920 -390 0 1 {name=l129 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 3920 -330 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {capa.sym} 3920 -220 0 0 {name=CW4
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -250 0 1 {name=l115 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 3360 -190 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 -80 0 0 {name=CW5
+C {lab_pin.sym} 3920 -250 0 1 {name=l131 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 3920 -190 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {capa.sym} 3920 -80 0 0 {name=CW5
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -110 0 1 {name=l117 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 3360 -50 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 60 0 0 {name=CW6
+C {lab_pin.sym} 3920 -110 0 1 {name=l133 sig_type=std_logic lab=QBN}
+C {lab_pin.sym} 3920 -50 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {capa.sym} 3920 60 0 0 {name=CW6
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 30 0 1 {name=l119 sig_type=std_logic lab=d1s}
-C {lab_pin.sym} 3360 90 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 200 0 0 {name=CW7
+C {lab_pin.sym} 3920 30 0 1 {name=l135 sig_type=std_logic lab=QN}
+C {lab_pin.sym} 3920 90 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {capa.sym} 3920 200 0 0 {name=CW7
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 170 0 1 {name=l121 sig_type=std_logic lab=NS}
-C {lab_pin.sym} 3360 230 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 340 0 0 {name=CW8
+C {lab_pin.sym} 3920 170 0 1 {name=l137 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 3920 230 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {capa.sym} 3920 340 0 0 {name=CW8
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 310 0 1 {name=l123 sig_type=std_logic lab=rq}
-C {lab_pin.sym} 3360 370 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {1 fF estimated wire load} 3360 -680 0 0 0.25 0.25 {}
+C {lab_pin.sym} 3920 310 0 1 {name=l139 sig_type=std_logic lab=d1s}
+C {lab_pin.sym} 3920 370 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {capa.sym} 4120 -640 0 0 {name=CW9
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4120 -670 0 1 {name=l141 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 4120 -610 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {capa.sym} 4120 -500 0 0 {name=CW10
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4120 -530 0 1 {name=l143 sig_type=std_logic lab=rq}
+C {lab_pin.sym} 4120 -470 0 1 {name=l144 sig_type=std_logic lab=VSS}
+T {1 fF estimated wire load} 3920 -680 0 0 0.25 0.25 {}
