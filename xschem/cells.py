@@ -22,8 +22,7 @@ CELLS["vfc_bias"] = {
             ("RF", "res_high_po_0p35", "IREF VBN VSS", "L=3.5", "parts the pin from VBN, no DC current"),
         ]),
         ("VBP BRANCH", [
-            ("MN1", "nfet_01v8", "n1 VBN VSS VSS", "W=4 L=2 nf=1", "copy of the unit, 10 uA"),
-            ("MN1C", "nfet_01v8", "VBP VBNC n1 VSS", "W=4 L=1 nf=1", "cascode, holds MN1 at MNR's Vds"),
+            ("MN1", "nfet_01v8", "VBP VBN VSS VSS", "W=4 L=2 nf=1", "copy of the unit, no cascode so VBP starts alone"),
             ("MPR", "pfet_01v8_lvt", "VBP VBP VDD VDD", "W=80 L=6 nf=4", "equal to one 2Is source, 10 uA"),
         ]),
         ("VBPC BRANCH", [

@@ -1,0 +1,48 @@
+Start-up: IREF and EN rise together at zero input
+.include spice/vfc.spice
+
+vdd vdd 0 {vdd}
+vrefsup refsup 0 1.8
+iref refsup iref pwl(0 0 0.1u 0 0.101u 10u)
+vref vref_s 0 0.9
+rref vref_s vref 1k
+
+vinp inp_s 0 0.9
+vinn inn_s 0 0.9
+rinp inp_s inp 10k
+rinn inn_s inn 10k
+ven en 0 pwl(0 0 0.1u 0 0.101u {vdd})
+
+xdut vdd 0 inp inn iref vref en fout vfc
+cfout fout 0 25f
+
+
+.control
+save v(fout) v(xdut.vbp) v(vdd)
+tran 2n 9u
+let t = time
+let n = length(t) - 1
+if t[n] lt 8.99e-6
+  echo startup: transient stopped early
+  quit 1
+end
+
+* start-up and frequency
+let vh = v(vdd)[n] / 2
+meas tran edge2 when v(fout)=$&vh rise=2 td=0.1u
+meas tran e5 when v(fout)=$&vh rise=5 td=0.1u
+meas tran e7 when v(fout)=$&vh rise=7 td=0.1u
+let startup_us = (edge2 - 0.1e-6) * 1e6
+let f0_mhz = 2e-6 / (e7 - e5)
+
+* VBP within 1 mV of its end value
+let vbp = v(xdut.vbp)
+let vbp_end = mean(vbp * (t gt 8e-6)) / mean(t gt 8e-6)
+let vbp_settle_us = (vecmax((abs(vbp - vbp_end) gt 1e-3) * t) - 0.1e-6) * 1e6
+
+echo startup_us = $&startup_us
+echo f0_mhz = $&f0_mhz
+echo vbp_settle_us = $&vbp_settle_us
+.endc
+
+.end
