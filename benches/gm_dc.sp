@@ -1,4 +1,4 @@
-Transconductor DC transfer over +-200 mV
+Transconductor transfer over +-200 mV, quasi-static ramp
 * vfc_gm with its bias and the vfc_relax input diodes as load
 
 vdd vdd 0 {vdd}
@@ -6,7 +6,9 @@ vrefsup refsup 0 1.8
 iref refsup iref 10u
 
 * DIFFERENTIAL INPUT ABOUT 0.9 V
-vd vd 0 0
+* A slow ramp from the unique zero-input state, in place of a DC sweep: DC sweeps jumped to
+* the latched state of the cross-coupled pair at single points.
+vd vd 0 pwl(0 0 2u 0 4u -0.2 14u -0.2 214u 0.2)
 einp inp_s 0 vol='0.9+v(vd)/2'
 einn inn_s 0 vol='0.9-v(vd)/2'
 rinp inp_s inp 10k
@@ -19,29 +21,33 @@ van gn in 0
 xrelax vdd 0 ip in vcm vbn vbnc vbp vbpc 0 vdd 0 vc1 vc2 vfc_relax
 
 .control
-save all @m.xgm.xmtf1.msky130_fd_pr__nfet_01v8[vdsat]
-dc vd -0.2 0.2 0.005
-let idiff = i(vap) - i(van)
-let n = length(idiff) - 1
-if n < 80
-  echo gm_dc: sweep incomplete
+save v(vd) i(vap) i(van) v(xgm.s) v(xgm.da) v(xgm.dc) @m.xgm.xmtf1.msky130_fd_pr__nfet_01v8[vdsat]
+tran 20n 214u 0 20n
+let t = time
+let n = length(t) - 1
+if t[n] lt 213.99e-6
+  echo gm_dc: ramp stopped early
   quit 1
 end
 
-* endpoint line and worst deviation
-let line = idiff[0] + (idiff[n] - idiff[0]) * (v(vd) - v(vd)[0]) / (v(vd)[n] - v(vd)[0])
-let dev = abs(idiff - line)
-let nonlinearity_pct = 100 * vecmax(dev) / abs(idiff[n] - idiff[0])
-let gm_ua_per_v = 1e6 * abs(idiff[n] - idiff[0]) / (v(vd)[n] - v(vd)[0])
+* endpoint line and worst deviation over the ramp
+let idiff = i(vap) - i(van)
+let ramp = (t ge 14e-6)
+let first = mean(idiff * (t ge 13.9e-6) * (t le 14e-6)) / mean((t ge 13.9e-6) * (t le 14e-6))
+let last = idiff[n]
+let line = first + (last - first) * (v(vd) + 0.2) / 0.4
+let nonlinearity_pct = 100 * vecmax(abs(idiff - line) * ramp) / abs(last - first)
+let gm_ua_per_v = 1e6 * abs(last - first) / 0.4
 
-* operating point at zero input
-let mid = n / 2
-let s_v = v(xgm.s)[mid]
-let vds1_mv = 1000 * (v(xgm.dc)[mid] - v(xgm.s)[mid])
-let vds1_match_mv = 1000 * (v(xgm.da)[mid] - v(xgm.dc)[mid])
-let vdsat = @m.xgm.xmtf1.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin_mv = 1000 * vecmin(v(xgm.s) - vdsat)
-let isum_ua = -1e6 * (i(vap)[mid] + i(van)[mid])
+* operating point at zero input, before the ramp
+let zero = (t ge 1.8e-6) * (t le 2e-6)
+let count = mean(zero)
+let s_v = mean(v(xgm.s) * zero) / count
+let vds1_mv = 1000 * mean((v(xgm.dc) - v(xgm.s)) * zero) / count
+let vds1_match_mv = 1000 * mean((v(xgm.da) - v(xgm.dc)) * zero) / count
+let isum_ua = -1e6 * mean((i(vap) + i(van)) * zero) / count
+let margin = v(xgm.s) - @m.xgm.xmtf1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin_mv = 1000 * vecmin(margin + 10 * (1 - ramp))
 
 echo nonlinearity_pct = $&nonlinearity_pct
 echo gm_ua_per_v = $&gm_ua_per_v

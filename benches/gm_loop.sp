@@ -15,8 +15,8 @@ vap gp ip 0
 van gn in 0
 xrelax vdd 0 ip in vcm vbn vbnc vbp vbpc 0 vdd 0 vc1 vc2 vfc_relax
 
-* The replica carries a quarter of 2Is into VCM, so 0.23 uA into VCM is a 10% step of it.
-istep 0 vcm pwl(0 0 2u 0 2.001u 0.23u)
+* The replica carries half of 2Is into VCM, so 0.46 uA into VCM is a 10% step of it.
+istep 0 vcm pwl(0 0 2u 0 2.001u 0.46u)
 
 .control
 save i(vap) i(van) v(vcm)

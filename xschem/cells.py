@@ -78,7 +78,7 @@ CELLS["vfc_gm"] = {
             ("MTF4", "nfet_01v8", "S TB VSS VSS", "W=20 L=2 nf=1", "fixed tail unit"),
             ("MTF5", "nfet_01v8", "S TB VSS VSS", "W=20 L=2 nf=1", "fixed tail unit"),
             ("MTF6", "nfet_01v8", "S TB VSS VSS", "W=20 L=2 nf=1", "fixed tail unit"),
-            ("MTV", "nfet_01v8", "S VCM VSS VSS", "W=20 L=2 nf=1", "loop-set part, 5 uA at balance"),
+            ("MTV", "nfet_01v8", "S VCM VSS VSS", "W=@WTV L=@LTV nf=1", "strong inversion, low loop gain"),
         ]),
     ],
 }
@@ -116,24 +116,35 @@ CELLS["vfc_relax"] = {
         ]),
         ("DISCHARGE", [
             ("MD1", "nfet_01v8", "VC1 D1 VSS VSS", "W=2 L=0.15 nf=1", "empties C1 within 5 ns"),
-            ("MD2", "nfet_01v8", "VC2 QB VSS VSS", "W=2 L=0.15 nf=1", "empties C2 within 5 ns"),
-            ("MGP1", "pfet_01v8", "D1 QN VDD VDD", "W=0.84 L=0.15 nf=1", "NAND(QN, EN), minimum"),
-            ("MGP2", "pfet_01v8", "D1 EN VDD VDD", "W=0.84 L=0.15 nf=1", "minimum"),
-            ("MGN1", "nfet_01v8", "D1 QN d1s VSS", "W=0.84 L=0.15 nf=1", "two in series, 2x width"),
+            ("MD2", "nfet_01v8", "VC2 D2 VSS VSS", "W=2 L=0.15 nf=1", "empties C2 within 5 ns"),
+            ("MGP1", "pfet_01v8", "d1a QN VDD VDD", "W=0.84 L=0.15 nf=1", "NAND(QN, EN), minimum"),
+            ("MGP2", "pfet_01v8", "d1a EN VDD VDD", "W=0.84 L=0.15 nf=1", "minimum"),
+            ("MGN1", "nfet_01v8", "d1a QN d1s VSS", "W=0.84 L=0.15 nf=1", "two in series, 2x width"),
             ("MGN2", "nfet_01v8", "d1s EN VSS VSS", "W=0.84 L=0.15 nf=1", "two in series, 2x width"),
+        ]),
+        ("DISCHARGE DELAY", [
+            ("MDA1P", "pfet_01v8", "d1b d1a VDD VDD", "W=0.84 L=0.5 nf=1", "long L, holds S until the latch commits"),
+            ("MDA1N", "nfet_01v8", "d1b d1a VSS VSS", "W=0.42 L=0.5 nf=1", "long L for delay"),
+            ("MDB1P", "pfet_01v8", "D1 d1b VDD VDD", "W=0.84 L=0.5 nf=1", "long L for delay"),
+            ("MDB1N", "nfet_01v8", "D1 d1b VSS VSS", "W=0.42 L=0.5 nf=1", "long L for delay"),
+            ("MDA2P", "pfet_01v8", "d2b QB VDD VDD", "W=0.84 L=0.5 nf=1", "long L, holds R until the latch commits"),
+            ("MDA2N", "nfet_01v8", "d2b QB VSS VSS", "W=0.42 L=0.5 nf=1", "long L for delay"),
+            ("MDB2P", "pfet_01v8", "D2 d2b VDD VDD", "W=0.84 L=0.5 nf=1", "long L for delay"),
+            ("MDB2N", "nfet_01v8", "D2 d2b VSS VSS", "W=0.42 L=0.5 nf=1", "long L for delay"),
         ]),
         ("CAPACITORS", [
             ("C1", "cap_mim_m3_1", "VC1 VSS", "W=@WC L=@WC MF=1", "C Vth = I0 (1 - 2 td f0) / (2 f0)"),
             ("C2", "cap_mim_m3_1", "VC2 VSS", "W=@WC L=@WC MF=1", "matched to C1"),
         ]),
         ("COMMON-MODE SENSE", [
-            ("MSP", "pfet_01v8_lvt", "NS IOUTP VDD VDD", "W=15 L=8 nf=1", "one finger of MDP"),
-            ("MSN", "pfet_01v8_lvt", "NS IOUTN VDD VDD", "W=15 L=8 nf=1", "one finger of MDN"),
-            ("MNS", "nfet_01v8", "NS NS VSS VSS", "W=2 L=2 nf=1", "sums (IP + IN) / 4"),
-            ("MNS2", "nfet_01v8", "VCM NS VSS VSS", "W=2 L=2 nf=1", "matched to MNS"),
-            ("MPQ", "pfet_01v8_lvt", "rq VBP VDD VDD", "W=20 L=6 nf=1", "replica, one finger of a 2Is source"),
-            ("MPQC", "pfet_01v8_lvt", "VCM VBPC rq VDD", "W=20 L=1 nf=1", "one finger of its cascode"),
-            ("MCC", "nfet_01v8", "VSS VCM VSS VSS", "W=20 L=20 nf=1", "loop pole, about 3.5 pF of gate"),
+            ("MSP", "pfet_01v8_lvt", "NS IOUTP VDD VDD", "W=30 L=8 nf=2", "half of MDP, loop error under 1%"),
+            ("MSN", "pfet_01v8_lvt", "NS IOUTN VDD VDD", "W=30 L=8 nf=2", "half of MDN"),
+            ("MNS", "nfet_01v8", "NS NS VSS VSS", "W=10 L=10 nf=1", "sums (IP + IN) / 2, 100 um2 for matching"),
+            ("MNS2", "nfet_01v8", "VCM NS VSS VSS", "W=10 L=10 nf=1", "matched to MNS"),
+            ("MPQ", "pfet_01v8_lvt", "rq VBP VDD VDD", "W=40 L=6 nf=2", "replica, two fingers of a 2Is source"),
+            ("MPQC", "pfet_01v8_lvt", "VCM VBPC rq VDD", "W=40 L=1 nf=2", "two fingers of its cascode"),
+            ("MCC", "nfet_01v8", "VSS vcz VSS VSS", "W=@WCC L=20 nf=1", "dominant loop pole"),
+            ("RZ", "res_high_po_0p35", "VCM vcz VSS", "L=@LZ", "zero near the output diode pole"),
         ]),
     ],
 }
@@ -210,7 +221,7 @@ CELLS["vfc_latch"] = {
 PARAMS = {
     "W1": 12, "L1": 2,
     "W5": 5, "L5": 2, "WB": 40,
-    "WI0": 4.6, "WC": 37.8,
+    "WI0": 5.1, "WCC": 40, "WTV": 10, "LTV": 4, "LZ": 10, "WC": 39.8,
 }
 
 # SCHEMATIC WRITER

@@ -334,8 +334,8 @@ C {lab_pin.sym} 2820 370 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 340 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {fixed tail unit} 2930 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 480 0 0 {name=MTV
-W=20
-L=2
+W=10
+L=4
 nf=1
 mult=1
 model=nfet_01v8
@@ -345,7 +345,7 @@ C {lab_pin.sym} 2820 450 0 1 {name=l97 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2780 480 0 0 {name=l98 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2820 510 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 480 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {loop-set part, 5 uA at balance} 2930 470 0 0 0.25 0.25 {}
+T {strong inversion, low loop gain} 2930 470 0 0 0.25 0.25 {}
 T {WIRE LOAD} 3360 -760 0 0 0.4 0.4 {}
 C {capa.sym} 3360 -640 0 0 {name=CW1
 m=1
