@@ -31,13 +31,15 @@ if t[n] lt 213.99e-6
 end
 
 * endpoint line and worst deviation over the ramp
-let idiff = i(vap) - i(van)
-let ramp = (t ge 14e-6)
-let first = mean(idiff * (t ge 13.9e-6) * (t le 14e-6)) / mean((t ge 13.9e-6) * (t le 14e-6))
-let last = idiff[n]
-let line = first + (last - first) * (v(vd) + 0.2) / 0.4
-let nonlinearity_pct = 100 * vecmax(abs(idiff - line) * ramp) / abs(last - first)
-let gm_ua_per_v = 1e6 * abs(last - first) / 0.4
+let x = v(vd)
+let y = i(vap) - i(van)
+let span = (t ge 14e-6)
+let x_first = -0.2
+let x_last = 0.2
+let y_first = mean(y * (t ge 13.9e-6) * (t le 14e-6)) / mean((t ge 13.9e-6) * (t le 14e-6))
+let y_last = y[n]
+.include benches/measure/endpoint.inc
+let gm_ua_per_v = 1e6 * abs(slope)
 
 * operating point at zero input, before the ramp
 let zero = (t ge 1.8e-6) * (t le 2e-6)
@@ -47,7 +49,7 @@ let vds1_mv = 1000 * mean((v(xgm.dc) - v(xgm.s)) * zero) / count
 let vds1_match_mv = 1000 * mean((v(xgm.da) - v(xgm.dc)) * zero) / count
 let isum_ua = -1e6 * mean((i(vap) + i(van)) * zero) / count
 let margin = v(xgm.s) - @m.xgm.xmtf1.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin_mv = 1000 * vecmin(margin + 10 * (1 - ramp))
+let tail_margin_mv = 1000 * vecmin(margin + 10 * (1 - span))
 
 echo nonlinearity_pct = $&nonlinearity_pct
 echo gm_ua_per_v = $&gm_ua_per_v

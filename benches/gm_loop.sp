@@ -40,8 +40,12 @@ end
 * overshoot beyond the final value, in percent of the change
 let excess = (isum - after) * (t gt 2e-6) / change
 let overshoot_pct = 100 * vecmax(excess)
-let out_band = (abs(isum - after) gt 0.02 * abs(change)) * (t gt 2e-6)
-let settle_ns = 1e9 * (vecmax(out_band * t) - 2e-6)
+let sig = isum
+let step_at = 2e-6
+let window_end = 5e-6
+let final = after
+let band = 0.02 * abs(change)
+.include benches/measure/settle.inc
 let change_pct = 100 * change / before
 
 echo change_pct = $&change_pct

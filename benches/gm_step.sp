@@ -32,15 +32,25 @@ let before = mean(idiff * (t gt 1.8e-6) * (t lt 2e-6)) / mean((t gt 1.8e-6) * (t
 let after = mean(idiff * (t gt 2.8e-6) * (t lt 3e-6)) / mean((t gt 2.8e-6) * (t lt 3e-6))
 let band = 0.01 * abs(after - before)
 
-* differential step: last time outside the band
-let out_diff = (abs(idiff - after) gt band) * (t gt 2e-6) * (t lt 3e-6)
-let settle_diff_ns = 1e9 * (vecmax(out_diff * t) - 2e-6)
+* differential step
+let sig = idiff
+let step_at = 2e-6
+let window_end = 3e-6
+let final = after
+.include benches/measure/settle.inc
+let settle_diff_ns = settle_ns
 
-* common-mode step: IP and IN each
-let ip_end = mean(i(vap) * (t gt 3.8e-6)) / mean(t gt 3.8e-6)
-let in_end = mean(i(van) * (t gt 3.8e-6)) / mean(t gt 3.8e-6)
-let out_cm = (((abs(i(vap) - ip_end) gt band) + (abs(i(van) - in_end) gt band)) gt 0) * (t gt 3e-6)
-let settle_cm_ns = 1e9 * (vecmax(out_cm * t) - 3e-6)
+* common-mode step, IP and IN each
+let step_at = 3e-6
+let window_end = 4e-6
+let sig = i(vap)
+let final = mean(sig * (t gt 3.8e-6)) / mean(t gt 3.8e-6)
+.include benches/measure/settle.inc
+let settle_ip_ns = settle_ns
+let sig = i(van)
+let final = mean(sig * (t gt 3.8e-6)) / mean(t gt 3.8e-6)
+.include benches/measure/settle.inc
+let settle_cm_ns = max(settle_ip_ns, settle_ns)
 let settle_ns = max(settle_diff_ns, settle_cm_ns)
 let step_ua = 1e6 * abs(after - before)
 
