@@ -1,12 +1,20 @@
+PDK_ROOT ?= /opt/pdk
 CELLS := vfc_bias vfc_gm vfc_relax vfc_comp vfc_latch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim test clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist sim check signoff test clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/gen/stamp
+
+# the committed schematics are typed out by xschem/cells.py; build/gen is compared with them
+build/gen/stamp: xschem/cells.py
+	python3 xschem/cells.py --out build/gen
+	@touch $@
 
 # xschem: one run per cell; undo_type memory keeps parallel runs from failing
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -17,8 +25,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 sim: netlist
 	signoff sim signoff/vfc.toml vfc --corner tt
 
-test: netlist
+check:
 	python3 -m unittest discover -s tests -v
+
+# SIGNOFF OPEN exits 0; only SIGNOFF PASS is a sign-off
+signoff: netlist
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: check signoff
 
 clean:
 	rm -rf build

@@ -334,10 +334,15 @@ def symbol(cell):
 
 
 def main():
-    cells = sys.argv[1:] or list(CELLS)
-    for cell in cells:
-        (HERE / f"{cell}.sch").write_text(schematic(cell))
-        (HERE / f"{cell}.sym").write_text(symbol(cell))
+    out = HERE
+    args = sys.argv[1:]
+    if args[:1] == ["--out"]:
+        out = Path(args[1])
+        out.mkdir(parents=True, exist_ok=True)
+        args = args[2:]
+    for cell in args or list(CELLS):
+        (out / f"{cell}.sch").write_text(schematic(cell))
+        (out / f"{cell}.sym").write_text(symbol(cell))
 
 
 if __name__ == "__main__":
