@@ -44,9 +44,9 @@ CELLS["vfc_gm"] = {
               ("VBN", "in"), ("VBNC", "in"), ("VBP", "in"), ("VBPC", "in")],
     "groups": [
         ("TRIODE INPUT", [
-            ("M1A", "nfet_01v8_lvt", "DA VINP S VSS", "W=@W1 L=@L1 nf=1", "triode, sets Gm with Vds1, 25 um2 for offset"),
-            ("M1B", "nfet_01v8_lvt", "DB VINN S VSS", "W=@W1 L=@L1 nf=1", "matched to M1A"),
-            ("M1C", "nfet_01v8_lvt", "DC GC S VSS", "W=@W1 L=@L1 nf=1", "sets Vds1 from 2Is at Vovb"),
+            ("M1A", "nfet_01v8_lvt", "DA VINP S S", "W=@W1 L=@L1 nf=1", "triode, 25 um2 for offset, body at S in deep n-well"),
+            ("M1B", "nfet_01v8_lvt", "DB VINN S S", "W=@W1 L=@L1 nf=1", "matched to M1A"),
+            ("M1C", "nfet_01v8_lvt", "DC GC S S", "W=@W1 L=@L1 nf=1", "sets Vds1 from 2Is at Vovb"),
         ]),
         ("VB DIODE", [
             ("M5", "nfet_01v8", "GC GC S VSS", "W=@W5 L=@L5 nf=1", "standard Vt against lvt M1C, Vovb tempco"),
@@ -117,20 +117,39 @@ CELLS["vfc_relax"] = {
         ("DISCHARGE", [
             ("MD1", "nfet_01v8", "VC1 D1 VSS VSS", "W=2 L=0.15 nf=1", "empties C1 within 5 ns"),
             ("MD2", "nfet_01v8", "VC2 D2 VSS VSS", "W=2 L=0.15 nf=1", "empties C2 within 5 ns"),
-            ("MGP1", "pfet_01v8", "d1a QN VDD VDD", "W=0.84 L=0.15 nf=1", "NAND(QN, EN), minimum"),
-            ("MGP2", "pfet_01v8", "d1a EN VDD VDD", "W=0.84 L=0.15 nf=1", "minimum"),
+            ("MGP1", "pfet_01v8", "d1a EN VDD VDD", "W=0.84 L=0.15 nf=1", "OAI, EN low holds C1 empty"),
+            ("MGP2", "pfet_01v8", "d1m QN VDD VDD", "W=1.68 L=0.15 nf=1", "two in series, 2x width"),
+            ("MGP3", "pfet_01v8", "d1a QB d1m VDD", "W=1.68 L=0.15 nf=1", "two in series, 2x width"),
             ("MGN1", "nfet_01v8", "d1a QN d1s VSS", "W=0.84 L=0.15 nf=1", "two in series, 2x width"),
+            ("MGN3", "nfet_01v8", "d1a QB d1s VSS", "W=0.84 L=0.15 nf=1", "Q and QB both high: no discharge"),
             ("MGN2", "nfet_01v8", "d1s EN VSS VSS", "W=0.84 L=0.15 nf=1", "two in series, 2x width"),
+            ("MHP1", "pfet_01v8", "d2m QBN VDD VDD", "W=1.68 L=0.15 nf=1", "NOR(QBN, Q), two in series"),
+            ("MHP2", "pfet_01v8", "d2a Q d2m VDD", "W=1.68 L=0.15 nf=1", "two in series, 2x width"),
+            ("MHN1", "nfet_01v8", "d2a QBN VSS VSS", "W=0.42 L=0.15 nf=1", "minimum"),
+            ("MHN2", "nfet_01v8", "d2a Q VSS VSS", "W=0.42 L=0.15 nf=1", "Q and QB both high: no discharge"),
         ]),
         ("DISCHARGE DELAY", [
             ("MDA1P", "pfet_01v8", "d1b d1a VDD VDD", "W=0.84 L=0.5 nf=1", "long L, holds S until the latch commits"),
             ("MDA1N", "nfet_01v8", "d1b d1a VSS VSS", "W=0.42 L=0.5 nf=1", "long L for delay"),
             ("MDB1P", "pfet_01v8", "D1 d1b VDD VDD", "W=0.84 L=0.5 nf=1", "long L for delay"),
             ("MDB1N", "nfet_01v8", "D1 d1b VSS VSS", "W=0.42 L=0.5 nf=1", "long L for delay"),
-            ("MDA2P", "pfet_01v8", "d2b QB VDD VDD", "W=0.84 L=0.5 nf=1", "long L, holds R until the latch commits"),
-            ("MDA2N", "nfet_01v8", "d2b QB VSS VSS", "W=0.42 L=0.5 nf=1", "long L for delay"),
+            ("MDA2P", "pfet_01v8", "d2b d2a VDD VDD", "W=0.84 L=0.5 nf=1", "long L, holds R until the latch commits"),
+            ("MDA2N", "nfet_01v8", "d2b d2a VSS VSS", "W=0.42 L=0.5 nf=1", "long L for delay"),
             ("MDB2P", "pfet_01v8", "D2 d2b VDD VDD", "W=0.84 L=0.5 nf=1", "long L for delay"),
             ("MDB2N", "nfet_01v8", "D2 d2b VSS VSS", "W=0.42 L=0.5 nf=1", "long L for delay"),
+        ]),
+        ("STARVED SIDE RELEASE", [
+            ("MKP", "pfet_01v8_lvt", "kp IOUTP VDD VDD", "W=15 L=8 nf=1", "one finger of MDP, IP / 4"),
+            ("MKPN", "nfet_01v8", "kp VBN VSS VSS", "W=0.5 L=16 nf=1", "0.16 uA, trips at IP below 0.6 uA"),
+            ("MKPIP", "pfet_01v8", "kpb kp VDD VDD", "W=0.42 L=1 nf=1", "slow node, small inverter"),
+            ("MKPIN", "nfet_01v8", "kpb kp VSS VSS", "W=0.42 L=1 nf=1", "small inverter"),
+            ("MKPD", "nfet_01v8", "VCM kpb kl VSS", "W=1 L=1 nf=1", "switch, sinks the limited current from VCM"),
+            ("MKN", "pfet_01v8_lvt", "kn IOUTN VDD VDD", "W=15 L=8 nf=1", "one finger of MDN, IN / 4"),
+            ("MKNN", "nfet_01v8", "kn VBN VSS VSS", "W=0.5 L=16 nf=1", "0.16 uA, trips at IN below 0.6 uA"),
+            ("MKNIP", "pfet_01v8", "knb kn VDD VDD", "W=0.42 L=1 nf=1", "small inverter"),
+            ("MKNIN", "nfet_01v8", "knb kn VSS VSS", "W=0.42 L=1 nf=1", "small inverter"),
+            ("MKND", "nfet_01v8", "VCM knb kl VSS", "W=1 L=1 nf=1", "switch"),
+            ("MKL", "nfet_01v8", "kl VBN VSS VSS", "W=0.42 L=2 nf=1", "1 uA, a fifth of the replica"),
         ]),
         ("CAPACITORS", [
             ("C1", "cap_mim_m3_1", "VC1 VSS", "W=@WC L=@WC MF=1", "C Vth = I0 (1 - 2 td f0) / (2 f0)"),
@@ -165,6 +184,7 @@ CELLS["vfc_comp"] = {
         ("SECOND STAGE", [
             ("M6", "pfet_01v8_lvt", "stage2 stage1 VDD VDD", "W=1.4 L=0.35 nf=1", "twice M3, balanced at M7's 5 uA"),
             ("M7", "nfet_01v8", "stage2 VBN VSS VSS", "W=2 L=2 nf=1", "5 uA sink, falling slew of stage2"),
+            ("M10", "nfet_01v8", "stage1 VBN VSS VSS", "W=0.42 L=10 nf=1", "0.2 uA bleed, OUT low while the bias starts"),
         ]),
         ("OUTPUT INVERTER", [
             ("M8", "pfet_01v8_lvt", "OUT stage2 VDD VDD", "W=1 L=0.35 nf=1", "drives the latch input in under 1 ns"),
@@ -190,10 +210,16 @@ CELLS["vfc_latch"] = {
             ("M7", "nfet_01v8", "q_core ENB VSS VSS", "W=0.42 L=0.15 nf=1", "one device pulls down, minimum"),
             ("M8", "nfet_01v8", "q_core qb_core VSS VSS", "W=0.42 L=0.15 nf=1", "one device pulls down, minimum"),
         ]),
-        ("QB SIDE NOR2 (S, Q)", [
+        ("R INVERTER", [
+            ("M25", "pfet_01v8", "RB R VDD VDD", "W=0.84 L=0.15 nf=1", "minimum"),
+            ("M26", "nfet_01v8", "RB R VSS VSS", "W=0.42 L=0.15 nf=1", "minimum"),
+        ]),
+        ("QB SIDE AOI (S AND NOT R, Q)", [
             ("M9", "pfet_01v8", "qb_stack S VDD VDD", "W=0.84 L=0.15 nf=1", "two in series, 2x width"),
+            ("M27", "pfet_01v8", "qb_stack RB VDD VDD", "W=0.84 L=0.15 nf=1", "R high holds qb_core up"),
             ("M10", "pfet_01v8", "qb_core q_core qb_stack VDD", "W=0.84 L=0.15 nf=1", "late input next to the output"),
-            ("M11", "nfet_01v8", "qb_core S VSS VSS", "W=0.42 L=0.15 nf=1", "one device pulls down, minimum"),
+            ("M11", "nfet_01v8", "qb_core S qb_set VSS", "W=0.84 L=0.15 nf=1", "S only counts while R is low"),
+            ("M28", "nfet_01v8", "qb_set RB VSS VSS", "W=0.84 L=0.15 nf=1", "two in series, 2x width"),
             ("M12", "nfet_01v8", "qb_core q_core VSS VSS", "W=0.42 L=0.15 nf=1", "one device pulls down, minimum"),
         ]),
         ("Q OUTPUT FROM Q_CORE", [
@@ -220,7 +246,7 @@ CELLS["vfc_latch"] = {
 # TUNED SIZES
 PARAMS = {
     "W1": 12, "L1": 2,
-    "W5": 5, "L5": 2, "WB": 40,
+    "W5": 4, "L5": 2, "WB": 40,
     "WI0": 5.1, "WCC": 40, "WTV": 10, "LTV": 4, "LZ": 10, "WC": 39.8,
 }
 

@@ -104,6 +104,19 @@ C {lab_pin.sym} 1100 -500 0 0 {name=l26 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1140 -470 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1140 -500 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {5 uA sink, falling slew of stage2} 1250 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -360 0 0 {name=M10
+W=0.42
+L=10
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 -390 0 1 {name=l29 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 1100 -360 0 0 {name=l30 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1140 -330 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 -360 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {0.2 uA bleed, OUT low while the bias starts} 1250 -370 0 0 0.25 0.25 {}
 T {OUTPUT INVERTER} 1680 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -640 0 0 {name=M8
 W=1
@@ -113,10 +126,10 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -610 0 1 {name=l29 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1660 -640 0 0 {name=l30 sig_type=std_logic lab=stage2}
-C {lab_pin.sym} 1700 -670 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700 -640 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 -610 0 1 {name=l33 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1660 -640 0 0 {name=l34 sig_type=std_logic lab=stage2}
+C {lab_pin.sym} 1700 -670 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 -640 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {drives the latch input in under 1 ns} 1810 -650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=M9
 W=0.42
@@ -126,10 +139,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -530 0 1 {name=l33 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1660 -500 0 0 {name=l34 sig_type=std_logic lab=stage2}
-C {lab_pin.sym} 1700 -470 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 -500 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 -530 0 1 {name=l37 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1660 -500 0 0 {name=l38 sig_type=std_logic lab=stage2}
+C {lab_pin.sym} 1700 -470 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 -500 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {minimum device} 1810 -510 0 0 0.25 0.25 {}
 T {WIRE LOAD} 2240 -760 0 0 0.4 0.4 {}
 C {capa.sym} 2240 -640 0 0 {name=CW1
@@ -137,27 +150,27 @@ m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 -670 0 1 {name=l37 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 2240 -610 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 -670 0 1 {name=l41 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 2240 -610 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {capa.sym} 2240 -500 0 0 {name=CW2
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 -530 0 1 {name=l39 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2240 -470 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 -530 0 1 {name=l43 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2240 -470 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {capa.sym} 2240 -360 0 0 {name=CW3
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 -390 0 1 {name=l41 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 2240 -330 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 -390 0 1 {name=l45 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 2240 -330 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {capa.sym} 2240 -220 0 0 {name=CW4
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 -250 0 1 {name=l43 sig_type=std_logic lab=stage2}
-C {lab_pin.sym} 2240 -190 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 -250 0 1 {name=l47 sig_type=std_logic lab=stage2}
+C {lab_pin.sym} 2240 -190 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {1 fF estimated wire load} 2240 -680 0 0 0.25 0.25 {}

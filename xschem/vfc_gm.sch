@@ -27,8 +27,8 @@ spiceprefix=X
 C {lab_pin.sym} 20 -670 0 1 {name=l1 sig_type=std_logic lab=DA}
 C {lab_pin.sym} -20 -640 0 0 {name=l2 sig_type=std_logic lab=VINP}
 C {lab_pin.sym} 20 -610 0 1 {name=l3 sig_type=std_logic lab=S}
-C {lab_pin.sym} 20 -640 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {triode, sets Gm with Vds1, 25 um2 for offset} 130 -650 0 0 0.25 0.25 {}
+C {lab_pin.sym} 20 -640 0 1 {name=l4 sig_type=std_logic lab=S}
+T {triode, 25 um2 for offset, body at S in deep n-well} 130 -650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -500 0 0 {name=M1B
 W=12
 L=2
@@ -40,7 +40,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 -530 0 1 {name=l5 sig_type=std_logic lab=DB}
 C {lab_pin.sym} -20 -500 0 0 {name=l6 sig_type=std_logic lab=VINN}
 C {lab_pin.sym} 20 -470 0 1 {name=l7 sig_type=std_logic lab=S}
-C {lab_pin.sym} 20 -500 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -500 0 1 {name=l8 sig_type=std_logic lab=S}
 T {matched to M1A} 130 -510 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -360 0 0 {name=M1C
 W=12
@@ -53,11 +53,11 @@ spiceprefix=X
 C {lab_pin.sym} 20 -390 0 1 {name=l9 sig_type=std_logic lab=DC}
 C {lab_pin.sym} -20 -360 0 0 {name=l10 sig_type=std_logic lab=GC}
 C {lab_pin.sym} 20 -330 0 1 {name=l11 sig_type=std_logic lab=S}
-C {lab_pin.sym} 20 -360 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -360 0 1 {name=l12 sig_type=std_logic lab=S}
 T {sets Vds1 from 2Is at Vovb} 130 -370 0 0 0.25 0.25 {}
 T {VB DIODE} 560 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -640 0 0 {name=M5
-W=5
+W=4
 L=2
 nf=1
 mult=1
