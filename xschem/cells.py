@@ -245,9 +245,9 @@ CELLS["vfc_latch"] = {
 
 # TUNED SIZES
 PARAMS = {
-    "W1": 12, "L1": 2,
-    "W5": 4, "L5": 2, "WB": 40,
-    "WI0": 5.1, "WCC": 40, "WTV": 10, "LTV": 4, "LZ": 10, "WC": 39.8,
+    "W1": 12, "L1": 3,
+    "W5": 5, "L5": 2, "WB": 40,
+    "WI0": 4.3, "WCC": 40, "WTV": 10, "LTV": 4, "LZ": 10, "WC": 36.7,
 }
 
 # SCHEMATIC WRITER

@@ -18,7 +18,7 @@ C {ipin.sym} -300 -200 0 0 {name=p11 lab=VBPC}
 T {TRIODE INPUT} 0 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -640 0 0 {name=M1A
 W=12
-L=2
+L=3
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -640 0 1 {name=l4 sig_type=std_logic lab=S}
 T {triode, 25 um2 for offset, body at S in deep n-well} 130 -650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -500 0 0 {name=M1B
 W=12
-L=2
+L=3
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 -500 0 1 {name=l8 sig_type=std_logic lab=S}
 T {matched to M1A} 130 -510 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -360 0 0 {name=M1C
 W=12
-L=2
+L=3
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -57,7 +57,7 @@ C {lab_pin.sym} 20 -360 0 1 {name=l12 sig_type=std_logic lab=S}
 T {sets Vds1 from 2Is at Vovb} 130 -370 0 0 0.25 0.25 {}
 T {VB DIODE} 560 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -640 0 0 {name=M5
-W=4
+W=5
 L=2
 nf=1
 mult=1

@@ -73,7 +73,7 @@ C {lab_pin.sym} 20 -220 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {IN into the subtractor} 130 -230 0 0 0.25 0.25 {}
 T {I0 AND SUBTRACTOR} 560 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -640 0 0 {name=MI0
-W=5.1
+W=4.3
 L=2
 nf=1
 mult=1
@@ -86,7 +86,7 @@ C {lab_pin.sym} 580 -610 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 -640 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {I0 = 2.2 Is from the 10 uA unit} 690 -650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -500 0 0 {name=MI0C
-W=5.1
+W=4.3
 L=1
 nf=1
 mult=1
@@ -652,8 +652,8 @@ T {1 uA, a fifth of the replica} 3490 750 0 0 0.25 0.25 {}
 T {CAPACITORS} 3920 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -640 0 0 {name=C1
 model=cap_mim_m3_1
-W=39.8
-L=39.8
+W=36.7
+L=36.7
 MF=1
 spiceprefix=X
 }
@@ -662,8 +662,8 @@ C {lab_pin.sym} 3920 -610 0 1 {name=l194 sig_type=std_logic lab=VSS}
 T {C Vth = I0 (1 - 2 td f0) / (2 f0)} 4050 -650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -500 0 0 {name=C2
 model=cap_mim_m3_1
-W=39.8
-L=39.8
+W=36.7
+L=36.7
 MF=1
 spiceprefix=X
 }
