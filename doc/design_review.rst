@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, by reading and hand calculation, against the specification, the locked rows and the triode V-I converter paper ("The complete circuit"). A second reading of the plan added the tail-loop case below. Later findings from simulation of the first-cut schematic are listed after them. Figures are from the schematic, from the ``signoff run signoff/vfc.toml`` run that CI makes, unless a row says otherwise.
+Findings DR1 to DR10 came from reading the plan and computing by hand against the specification, the locked rows and the triode V-I converter paper ("The complete circuit"), before design work. A second reading of the plan added the tail-loop case R2.1. Later findings from simulation of the first-cut schematic are listed after them. Figures are from the schematic, from the ``signoff run signoff/vfc.toml`` run that CI makes, unless a row says otherwise.
 
 Findings of the plan
 --------------------

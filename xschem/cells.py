@@ -289,7 +289,7 @@ def label(x, y, net, right, count):
 def schematic(cell):
     spec = CELLS[cell]
     port_names = {name for name, _ in spec["ports"]}
-    out = [HEADER]
+    out = [HEADER, "T {Typed out by xschem/cells.py from its tables; edit them there} -300 -760 0 0 0.3 0.3 {}\n"]
     for index, (name, direction) in enumerate(spec["ports"]):
         out.append(f"C {{{PORT_SYMBOL[direction]}}} -300 {-600 + 40 * index} 0 0 "
                    f"{{name=p{index + 1} lab={name}}}\n")

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/cells.py from its tables; edit them there} -300 -760 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -520 0 0 {name=p3 lab=INP}
