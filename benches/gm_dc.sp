@@ -1,24 +1,15 @@
 Transconductor transfer over +-200 mV, quasi-static ramp
-* vfc_gm with its bias and the vfc_relax input diodes as load
 
-vdd vdd 0 {vdd}
-vrefsup refsup 0 1.8
-iref refsup iref 10u
+.include benches/fixture/gm_load.inc
 
 * DIFFERENTIAL INPUT ABOUT 0.9 V
-* A slow ramp from the unique zero-input state, in place of a DC sweep: DC sweeps jumped to
-* the latched state of the cross-coupled pair at single points.
+* A slow ramp from the unique zero-input state, in place of a DC sweep: DC sweeps fell
+* to a second solution, the latched cross-coupled pair, at single points.
 vd vd 0 pwl(0 0 2u 0 4u -0.2 14u -0.2 214u 0.2)
 einp inp_s 0 vol='0.9+v(vd)/2'
 einn inn_s 0 vol='0.9-v(vd)/2'
 rinp inp_s inp 10k
 rinn inn_s inn 10k
-
-xbias vdd 0 iref vbn vbnc vbp vbpc vfc_bias
-xgm vdd 0 inp inn gp gn vcm vbn vbnc vbp vbpc vfc_gm
-vap gp ip 0
-van gn in 0
-xrelax vdd 0 ip in vcm vbn vbnc vbp vbpc 0 vdd 0 vc1 vc2 vfc_relax
 
 .control
 save v(vd) i(vap) i(van) v(xgm.s) v(xgm.da) v(xgm.dc) @m.xgm.xmtf1.msky130_fd_pr__nfet_01v8[vdsat]

@@ -1,19 +1,11 @@
 Tail loop: 10% step of the 2Is replica current, response of IP + IN
 
-vdd vdd 0 {vdd}
-vrefsup refsup 0 1.8
-iref refsup iref 10u
+.include benches/fixture/gm_load.inc
 
 vinp inp_s 0 0.9
 vinn inn_s 0 0.9
 rinp inp_s inp 10k
 rinn inn_s inn 10k
-
-xbias vdd 0 iref vbn vbnc vbp vbpc vfc_bias
-xgm vdd 0 inp inn gp gn vcm vbn vbnc vbp vbpc vfc_gm
-vap gp ip 0
-van gn in 0
-xrelax vdd 0 ip in vcm vbn vbnc vbp vbpc 0 vdd 0 vc1 vc2 vfc_relax
 
 * The replica carries half of 2Is into VCM, so 0.46 uA into VCM is a 10% step of it.
 istep 0 vcm pwl(0 0 2u 0 2.001u 0.46u)

@@ -1,20 +1,12 @@
 Transconductor settling: full-scale differential step, then a 50 mV common-mode step
 
-vdd vdd 0 {vdd}
-vrefsup refsup 0 1.8
-iref refsup iref 10u
+.include benches/fixture/gm_load.inc
 
 * -200 to +200 mV at 2 us, common mode 0.9 to 0.95 V at 3 us, 1 ns edges
 vinp inp_s 0 pwl(0 0.8 2u 0.8 2.001u 1.0 3u 1.0 3.001u 1.05)
 vinn inn_s 0 pwl(0 1.0 2u 1.0 2.001u 0.8 3u 0.8 3.001u 0.85)
 rinp inp_s inp 10k
 rinn inn_s inn 10k
-
-xbias vdd 0 iref vbn vbnc vbp vbpc vfc_bias
-xgm vdd 0 inp inn gp gn vcm vbn vbnc vbp vbpc vfc_gm
-vap gp ip 0
-van gn in 0
-xrelax vdd 0 ip in vcm vbn vbnc vbp vbpc 0 vdd 0 vc1 vc2 vfc_relax
 
 .control
 save i(vap) i(van)

@@ -100,13 +100,13 @@ Findings of the first-cut simulations
      - A second stable state of the transconductor: the cross-coupled pair latched with GB low, M1B starved and IN = 0, while IP + IN still equals 2Is, so the tail loop holds it. About 1% of ss_cold samples powered up into it with +200 mV applied.
      - serious
      - vfc_relax sinks a limited 1 uA from VCM while IP or IN is below about 0.6 uA. The lower tail cannot carry the latched state.
-     - startup_p and startup_n (rows no_latch_p, no_latch_n and their 20-sample ss_cold rows); 300 samples at each locked corner and polarity were run once outside CI with no sample latched.
-     - Met: the starved device keeps at least 29 mV across it.
+     - startup_p and startup_n (rows no_latch_p, no_latch_n and their 20-sample ss_cold rows). Outside CI, 100 samples at each locked corner and polarity were run once with ``signoff sim ... --samples 100``.
+     - Met: at least 29 mV across the starved device in CI; at least 26.7 mV over the 600 samples outside CI, with no sample latched.
    * - S2
      - The SR latch could be left mid-rail: by runt comparator pulses when the discharge followed a latch output that had not regenerated, and by S and R released together at power-up.
      - serious
      - Each capacitor is discharged only when Q and QB agree, through two slow inverters; the QB side ignores S while R is high; the comparators bleed 0.2 uA from their first stage so their outputs stay low while the bias starts.
-     - startup and vfc benches; the same 1800 samples as S1.
+     - startup and vfc benches, and the 600 start-up samples of S1, none of which gave a stuck or doubled output.
      - Met in those runs.
    * - S3
      - The bias did not start: the VBP branch was cascoded from VBNC, which was made from VBP.
