@@ -31,7 +31,7 @@ From the schematic (kit junction areas, 1 fF wire load inside a block and 10 fF 
 
 Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.20 worst). The supply drift row is printed as not measured, because its bench steps the supply from 1.6 V to 1.95 V instead of using each corner's supply; `signoff sim signoff/vfc.toml drift --corner tt` gives 0.94 %/V at tt (2.007 MHz at 1.6 V, 2.013 MHz at 1.95 V), a figure outside the sign-off.
 
-Not built yet, and listed in signoff/pending: the real-number model and its agreement row, the gated counter with its bench, reset test and flow, the drawn vfc_gm core with its analog configuration, and the four planted faults. The crossings of the corners have not been run.
+Not built yet, and listed in signoff/pending: the real-number model and its agreement row, the gated counter with its bench, reset test and flow, the drawn vfc_gm core with its analog configuration, and three of the four planted faults. One circuit fault is in place: tests/faults/sense_one_side.patch wires both common-mode sense devices to IOUTP, and `signoff run` checks that the gm_nonlinearity row then fails. The crossings of the corners have not been run.
 
 ## Commands
 
