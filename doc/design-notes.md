@@ -14,7 +14,8 @@ Failures met while building the first-cut converter, each with its cause and the
 ## Tail loop
 
 - **Ringing of 15 to 80% after a replica step.** The output diodes (about 7 pF at 5 uA) give a second pole near 3 MHz. A smaller loop capacitor made the loop ring, and doubling the sense ratio for matching raised the loop gain. The adjustable tail device is now W=10 L=4 in strong inversion, the loop capacitor is 600 um2 of gate with a 10 um poly resistor in series for a lead zero. Overshoot is below 5% at every corner.
-- **Differential step settles in about 0.5 us.** After a full-scale step the output diodes settle with current-dependent time constants, so the sensed IP + IN is wrong for a few hundred ns and the loop moves the tail. Faster loops ring, and smaller diodes (16 times less gate) still gave 193 ns and break the f0 mismatch budget. The row stays open.
+- **Common-mode step settles in about 0.43 us (gm_step).** After the 50 mV step S rises by only 10 mV at first and creeps the remaining 30 mV over 0.8 us, while IN stays up to 9% high. A tail with L=4 in place of L=2 (half the output conductance) made it worse, 518 ns at tt, and was not kept. The cause is not found yet and the row stays open.
+- **Differential step settled in about 0.5 us (now 150 ns).** After a full-scale step the output diodes settle with current-dependent time constants, so the sensed IP + IN is wrong for a few hundred ns and the loop moves the tail. Faster loops ring, and smaller diodes (16 times less gate) still gave 193 ns and break the f0 mismatch budget. With the present loop and the body of M1 tied to S the differential step settles in 149 to 160 ns.
 
 ## Relaxation core
 
