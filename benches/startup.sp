@@ -16,7 +16,6 @@ ven en 0 pwl(0 0 0.1u 0 0.101u {vdd})
 xdut vdd 0 inp inn iref vref en fout vfc
 cfout fout 0 25f
 
-
 .control
 save v(fout) v(xdut.vbp) v(vdd)
 tran 2n 9u
@@ -36,9 +35,13 @@ let startup_us = (edge2 - 0.1e-6) * 1e6
 let f0_mhz = 2e-6 / (e7 - e5)
 
 * VBP within 1 mV of its end value
-let vbp = v(xdut.vbp)
-let vbp_end = mean(vbp * (t gt 8e-6)) / mean(t gt 8e-6)
-let vbp_settle_us = (vecmax((abs(vbp - vbp_end) gt 1e-3) * t) - 0.1e-6) * 1e6
+let sig = v(xdut.vbp)
+let step_at = 0.1e-6
+let window_end = 9e-6
+let final = mean(sig * (t gt 8e-6)) / mean(t gt 8e-6)
+let band = 1e-3
+.include benches/measure/settle.inc
+let vbp_settle_us = settle_ns / 1000
 
 echo startup_us = $&startup_us
 echo f0_mhz = $&f0_mhz
