@@ -63,7 +63,7 @@ Findings of the plan
      - moderate
      - VBP and VBPC branches at 10 uA.
      - startup bench, which prints the VBP settling time (row startup_mismatch).
-     - Met: 0.81 to 1.39 us over 20 ss_cold samples; VBP within 1 mV about 0.6 us after enable.
+     - Met: 0.81 to 1.39 us over 20 ss_cold samples; VBP within 1 mV of its end value 0.57 to 1.09 us after enable.
    * - DR9
      - The model had no limits at the input extremes.
      - moderate
