@@ -1,21 +1,14 @@
 Zero-input frequency at 1.6 V and at 1.95 V
-.include spice/vfc.spice
+.include benches/fixture/vfc_dut.inc
 
 * The supply steps from 1.6 V to 1.95 V at 6 us; each level is measured on its own.
 vdd vdd 0 pwl(0 1.6 6u 1.6 7u 1.95)
 vrefsup refsup 0 1.8
 iref refsup iref 10u
-vref vref_s 0 0.9
-rref vref_s vref 1k
 
 vinp inp_s 0 0.9
 vinn inn_s 0 0.9
-rinp inp_s inp 10k
-rinn inn_s inn 10k
 ven en 0 pwl(0 0 0.5u 0 0.501u 1.6 6u 1.6 7u 1.95)
-
-xdut vdd 0 inp inn iref vref en fout vfc
-cfout fout 0 25f
 
 .tran 2n 12u
 

@@ -1,20 +1,13 @@
 Start-up: IREF and EN rise together at zero input
-.include spice/vfc.spice
+.include benches/fixture/vfc_dut.inc
 
 vdd vdd 0 {vdd}
 vrefsup refsup 0 1.8
 iref refsup iref pwl(0 0 0.1u 0 0.101u 10u)
-vref vref_s 0 0.9
-rref vref_s vref 1k
 
 vinp inp_s 0 0.9
 vinn inn_s 0 0.9
-rinp inp_s inp 10k
-rinn inn_s inn 10k
 ven en 0 pwl(0 0 0.1u 0 0.101u {vdd})
-
-xdut vdd 0 inp inn iref vref en fout vfc
-cfout fout 0 25f
 
 .control
 save v(fout) v(xdut.vbp) v(vdd)

@@ -1,22 +1,15 @@
 VFC converter: zero input, then -200, -100, +100 and +200 mV
-.include spice/vfc.spice
+.include benches/fixture/vfc_dut.inc
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
 vrefsup refsup 0 1.8
 iref refsup iref 10u
-vref vref_s 0 0.9
-rref vref_s vref 1k
 
 * INPUT LEVELS, 5 us EACH
 vinp inp_s 0 pwl(0 0.9 5u 0.9 5.001u 0.8 10u 0.8 10.001u 0.85 15u 0.85 15.001u 0.95 20u 0.95 20.001u 1.0)
 vinn inn_s 0 pwl(0 0.9 5u 0.9 5.001u 1.0 10u 1.0 10.001u 0.95 15u 0.95 15.001u 0.85 20u 0.85 20.001u 0.8)
-rinp inp_s inp 10k
-rinn inn_s inn 10k
 ven en 0 pwl(0 0 0.5u 0 0.501u {vdd})
-
-xdut vdd 0 inp inn iref vref en fout vfc
-cfout fout 0 25f
 
 .tran 2n 25u
 
