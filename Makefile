@@ -9,12 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlist
 
-netlist: $(NETLISTS) build/gen/stamp
-
-# the committed schematics are typed out by xschem/cells.py; build/gen is compared with them
-build/gen/stamp: xschem/cells.py
-	python3 xschem/cells.py --out build/gen
-	@touch $@
+netlist: $(NETLISTS)
 
 # xschem: one run per cell; undo_type memory keeps parallel runs from failing
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

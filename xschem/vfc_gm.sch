@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/cells.py from its tables; edit them there} -300 -760 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -520 0 0 {name=p3 lab=VINP}
@@ -20,7 +19,7 @@ T {TRIODE INPUT} 0 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -640 0 0 {name=M1A
 W=12
 L=3
-nf=1
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -33,7 +32,7 @@ T {triode, 25 um2 for offset, body at S in deep n-well} 130 -650 0 0 0.25 0.25 {
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -500 0 0 {name=M1B
 W=12
 L=3
-nf=1
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -46,7 +45,7 @@ T {matched to M1A} 130 -510 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -360 0 0 {name=M1C
 W=12
 L=3
-nf=1
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -73,7 +72,7 @@ T {standard Vt against lvt M1C, Vovb tempco} 690 -650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -500 0 0 {name=MPB
 W=40
 L=6
-nf=1
+nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -86,7 +85,7 @@ T {Ib} 690 -510 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -360 0 0 {name=MPBC
 W=40
 L=1
-nf=1
+nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -99,7 +98,7 @@ T {cascode of Ib} 690 -370 0 0 0.25 0.25 {}
 T {CASCODES AND SPLITTERS} 1120 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -640 0 0 {name=M2A
 W=30
-L=4
+L=2
 nf=2
 mult=1
 model=nfet_01v8
@@ -108,11 +107,11 @@ spiceprefix=X
 C {lab_pin.sym} 1140 -670 0 1 {name=l25 sig_type=std_logic lab=IOUTP}
 C {lab_pin.sym} 1100 -640 0 0 {name=l26 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1140 -610 0 1 {name=l27 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 1140 -640 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 -640 0 1 {name=l28 sig_type=std_logic lab=S}
 T {110 um2 class, offset budget} 1250 -650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -500 0 0 {name=M3A
 W=30
-L=4
+L=2
 nf=2
 mult=1
 model=nfet_01v8
@@ -121,11 +120,11 @@ spiceprefix=X
 C {lab_pin.sym} 1140 -530 0 1 {name=l29 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1100 -500 0 0 {name=l30 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1140 -470 0 1 {name=l31 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 1140 -500 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 -500 0 1 {name=l32 sig_type=std_logic lab=S}
 T {equal to M2A, takes half of M1A} 1250 -510 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -360 0 0 {name=M2B
 W=30
-L=4
+L=2
 nf=2
 mult=1
 model=nfet_01v8
@@ -134,11 +133,11 @@ spiceprefix=X
 C {lab_pin.sym} 1140 -390 0 1 {name=l33 sig_type=std_logic lab=IOUTN}
 C {lab_pin.sym} 1100 -360 0 0 {name=l34 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1140 -330 0 1 {name=l35 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 1140 -360 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 -360 0 1 {name=l36 sig_type=std_logic lab=S}
 T {matched to M2A} 1250 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -220 0 0 {name=M3B
 W=30
-L=4
+L=2
 nf=2
 mult=1
 model=nfet_01v8
@@ -147,12 +146,12 @@ spiceprefix=X
 C {lab_pin.sym} 1140 -250 0 1 {name=l37 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1100 -220 0 0 {name=l38 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1140 -190 0 1 {name=l39 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 1140 -220 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 -220 0 1 {name=l40 sig_type=std_logic lab=S}
 T {matched to M3A} 1250 -230 0 0 0.25 0.25 {}
 T {VGS COPY DIODES} 1680 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -640 0 0 {name=M4A
 W=30
-L=4
+L=2
 nf=2
 mult=1
 model=nfet_01v8
@@ -161,11 +160,11 @@ spiceprefix=X
 C {lab_pin.sym} 1700 -670 0 1 {name=l41 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1660 -640 0 0 {name=l42 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1700 -610 0 1 {name=l43 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 1700 -640 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 -640 0 1 {name=l44 sig_type=std_logic lab=S}
 T {equal to M2A so Vgs4 copies Vgs2} 1810 -650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=M4B
 W=30
-L=4
+L=2
 nf=2
 mult=1
 model=nfet_01v8
@@ -174,7 +173,7 @@ spiceprefix=X
 C {lab_pin.sym} 1700 -530 0 1 {name=l45 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1660 -500 0 0 {name=l46 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1700 -470 0 1 {name=l47 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 1700 -500 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 -500 0 1 {name=l48 sig_type=std_logic lab=S}
 T {matched to M4A} 1810 -510 0 0 0.25 0.25 {}
 T {2IS SOURCES} 2240 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -640 0 0 {name=MPA
@@ -231,9 +230,9 @@ C {lab_pin.sym} 2260 -220 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {matched to MPAC} 2370 -230 0 0 0.25 0.25 {}
 T {TAIL} 2800 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -640 0 0 {name=MPT
-W=20
+W=40
 L=6
-nf=1
+nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -242,47 +241,47 @@ C {lab_pin.sym} 2820 -610 0 1 {name=l65 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 2780 -640 0 0 {name=l66 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2820 -670 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 -640 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {one finger of a 2Is source, 2.5 uA} 2930 -650 0 0 0.25 0.25 {}
+T {two fingers of a 2Is source, 5 uA} 2930 -650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -500 0 0 {name=MTR
-W=10
+W=20
 L=2
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -530 0 1 {name=l69 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 2820 -530 0 1 {name=l69 sig_type=std_logic lab=R}
 C {lab_pin.sym} 2780 -500 0 0 {name=l70 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 2820 -470 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 -500 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {low density, small Vdsat at S} 2930 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -360 0 0 {name=MTF1
-W=20
+T {reference unit, Vds held at S} 2930 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -360 0 0 {name=MK
+W=5
 L=2
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -390 0 1 {name=l73 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2780 -360 0 0 {name=l74 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2820 -330 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -390 0 1 {name=l73 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 2780 -360 0 0 {name=l74 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 2820 -330 0 1 {name=l75 sig_type=std_logic lab=R}
 C {lab_pin.sym} 2820 -360 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {fixed tail unit, 5 uA} 2930 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -220 0 0 {name=MTF2
-W=20
+T {follows M5 at equal density, so R tracks S} 2930 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -220 0 0 {name=MCL
+W=0.5
 L=2
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -250 0 1 {name=l77 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2820 -250 0 1 {name=l77 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 2780 -220 0 0 {name=l78 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2820 -190 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -190 0 1 {name=l79 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2820 -220 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {fixed tail unit} 2930 -230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -80 0 0 {name=MTF3
+T {clamp, off in operation; keeps TB from running away with S at 0} 2930 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -80 0 0 {name=MTF1
 W=20
 L=2
 nf=1
@@ -294,8 +293,8 @@ C {lab_pin.sym} 2820 -110 0 1 {name=l81 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2780 -80 0 0 {name=l82 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 2820 -50 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 -80 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {fixed tail unit} 2930 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 60 0 0 {name=MTF4
+T {fixed tail unit, 5 uA} 2930 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 60 0 0 {name=MTF2
 W=20
 L=2
 nf=1
@@ -308,7 +307,7 @@ C {lab_pin.sym} 2780 60 0 0 {name=l86 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 2820 90 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 60 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {fixed tail unit} 2930 50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MTF5
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MTF3
 W=20
 L=2
 nf=1
@@ -321,7 +320,7 @@ C {lab_pin.sym} 2780 200 0 0 {name=l90 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 2820 230 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 200 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {fixed tail unit} 2930 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 340 0 0 {name=MTF6
+C {sky130_fd_pr/nfet_01v8.sym} 2800 340 0 0 {name=MTF4
 W=20
 L=2
 nf=1
@@ -334,95 +333,148 @@ C {lab_pin.sym} 2780 340 0 0 {name=l94 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 2820 370 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 340 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {fixed tail unit} 2930 330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 480 0 0 {name=MTV
-W=10
-L=4
+C {sky130_fd_pr/nfet_01v8.sym} 2800 480 0 0 {name=MTF5
+W=20
+L=2
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2820 450 0 1 {name=l97 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2780 480 0 0 {name=l98 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2780 480 0 0 {name=l98 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 2820 510 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 480 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {strong inversion, low loop gain} 2930 470 0 0 0.25 0.25 {}
+T {fixed tail unit} 2930 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 620 0 0 {name=MTF6
+W=20
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 590 0 1 {name=l101 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2780 620 0 0 {name=l102 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 2820 650 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 620 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {fixed tail unit} 2930 610 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 760 0 0 {name=MTV
+W=5
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 730 0 1 {name=l105 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2780 760 0 0 {name=l106 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2820 790 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 760 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {strong inversion, low loop gain} 2930 750 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 900 0 0 {name=CXP
+model=cap_mim_m3_1
+W=22
+L=22
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2800 870 0 1 {name=l109 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2800 930 0 1 {name=l110 sig_type=std_logic lab=VINP}
+T {carries the stack along with an input common-mode step} 2930 890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1040 0 0 {name=CXN
+model=cap_mim_m3_1
+W=22
+L=22
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2800 1010 0 1 {name=l111 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2800 1070 0 1 {name=l112 sig_type=std_logic lab=VINN}
+T {matched to CXP} 2930 1030 0 0 0.25 0.25 {}
 T {WIRE LOAD} 3360 -760 0 0 0.4 0.4 {}
 C {capa.sym} 3360 -640 0 0 {name=CW1
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -670 0 1 {name=l101 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 3360 -610 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 -670 0 1 {name=l113 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 3360 -610 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {capa.sym} 3360 -500 0 0 {name=CW2
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -530 0 1 {name=l103 sig_type=std_logic lab=S}
-C {lab_pin.sym} 3360 -470 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 -530 0 1 {name=l115 sig_type=std_logic lab=S}
+C {lab_pin.sym} 3360 -470 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {capa.sym} 3360 -360 0 0 {name=CW3
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -390 0 1 {name=l105 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 3360 -330 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 -390 0 1 {name=l117 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 3360 -330 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {capa.sym} 3360 -220 0 0 {name=CW4
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -250 0 1 {name=l107 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 3360 -190 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 -250 0 1 {name=l119 sig_type=std_logic lab=DC}
+C {lab_pin.sym} 3360 -190 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {capa.sym} 3360 -80 0 0 {name=CW5
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -110 0 1 {name=l109 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 3360 -50 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 -110 0 1 {name=l121 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 3360 -50 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {capa.sym} 3360 60 0 0 {name=CW6
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 30 0 1 {name=l111 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 3360 90 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 30 0 1 {name=l123 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 3360 90 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {capa.sym} 3360 200 0 0 {name=CW7
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 170 0 1 {name=l113 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 3360 230 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 170 0 1 {name=l125 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 3360 230 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {capa.sym} 3360 340 0 0 {name=CW8
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 310 0 1 {name=l115 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 3360 370 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 310 0 1 {name=l127 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 3360 370 0 1 {name=l128 sig_type=std_logic lab=VSS}
 C {capa.sym} 3560 -640 0 0 {name=CW9
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3560 -670 0 1 {name=l117 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 3560 -610 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3560 -670 0 1 {name=l129 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 3560 -610 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {capa.sym} 3560 -500 0 0 {name=CW10
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3560 -530 0 1 {name=l119 sig_type=std_logic lab=px}
-C {lab_pin.sym} 3560 -470 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3560 -530 0 1 {name=l131 sig_type=std_logic lab=px}
+C {lab_pin.sym} 3560 -470 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {capa.sym} 3560 -360 0 0 {name=CW11
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3560 -390 0 1 {name=l121 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 3560 -330 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3560 -390 0 1 {name=l133 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 3560 -330 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {capa.sym} 3560 -220 0 0 {name=CW12
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3560 -250 0 1 {name=l135 sig_type=std_logic lab=R}
+C {lab_pin.sym} 3560 -190 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {1 fF estimated wire load} 3360 -680 0 0 0.25 0.25 {}

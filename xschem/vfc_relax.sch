@@ -46,7 +46,7 @@ T {sums (IP + IN) / 2,
 T {matched to MNS} 4410 -585 0 0 0.2 0.2 {}
 T {replica, two fingers of a 2Is source} 4710 -885 0 0 0.2 0.2 {}
 T {two fingers of its cascode} 4710 -725 0 0 0.2 0.2 {}
-T {dominant loop pole} 4970 -405 0 0 0.2 0.2 {}
+T {dominant loop pole, 1600 um2 so the loop crosses below the stack pole} 4970 -405 0 0 0.2 0.2 {}
 T {zero near the output
 diode pole} 4875 -545 0 0 0.2 0.2 {}
 T {LOCAL INVERTERS} 100 120 0 0 0.4 0.4 {}
@@ -814,7 +814,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 4940 -440 0 0 {name=MCC
-W=40
+W=80
 L=20
 nf=1
 mult=1
