@@ -392,89 +392,3 @@ spiceprefix=X
 C {lab_pin.sym} 2800 1010 0 1 {name=l111 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2800 1070 0 1 {name=l112 sig_type=std_logic lab=VINN}
 T {matched to CXP} 2930 1030 0 0 0.25 0.25 {}
-T {WIRE LOAD} 3360 -760 0 0 0.4 0.4 {}
-C {capa.sym} 3360 -640 0 0 {name=CW1
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -670 0 1 {name=l113 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 3360 -610 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 -500 0 0 {name=CW2
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -530 0 1 {name=l115 sig_type=std_logic lab=S}
-C {lab_pin.sym} 3360 -470 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 -360 0 0 {name=CW3
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -390 0 1 {name=l117 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 3360 -330 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 -220 0 0 {name=CW4
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -250 0 1 {name=l119 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 3360 -190 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 -80 0 0 {name=CW5
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3360 -110 0 1 {name=l121 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 3360 -50 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 60 0 0 {name=CW6
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3360 30 0 1 {name=l123 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 3360 90 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 200 0 0 {name=CW7
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3360 170 0 1 {name=l125 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 3360 230 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {capa.sym} 3360 340 0 0 {name=CW8
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3360 310 0 1 {name=l127 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 3360 370 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {capa.sym} 3560 -640 0 0 {name=CW9
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3560 -670 0 1 {name=l129 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 3560 -610 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {capa.sym} 3560 -500 0 0 {name=CW10
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3560 -530 0 1 {name=l131 sig_type=std_logic lab=px}
-C {lab_pin.sym} 3560 -470 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {capa.sym} 3560 -360 0 0 {name=CW11
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3560 -390 0 1 {name=l133 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 3560 -330 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {capa.sym} 3560 -220 0 0 {name=CW12
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3560 -250 0 1 {name=l135 sig_type=std_logic lab=R}
-C {lab_pin.sym} 3560 -190 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {1 fF estimated wire load} 3360 -680 0 0 0.25 0.25 {}
