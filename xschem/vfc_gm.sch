@@ -1,22 +1,221 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -600 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 -560 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 -520 0 0 {name=p3 lab=VINP}
-C {ipin.sym} -300 -480 0 0 {name=p4 lab=VINN}
-C {opin.sym} -300 -440 0 0 {name=p5 lab=IOUTP}
-C {opin.sym} -300 -400 0 0 {name=p6 lab=IOUTN}
-C {ipin.sym} -300 -360 0 0 {name=p7 lab=VCM}
-C {ipin.sym} -300 -320 0 0 {name=p8 lab=VBN}
-C {ipin.sym} -300 -280 0 0 {name=p9 lab=VBNC}
-C {ipin.sym} -300 -240 0 0 {name=p10 lab=VBP}
-C {ipin.sym} -300 -200 0 0 {name=p11 lab=VBPC}
-T {TRIODE INPUT} 0 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -640 0 0 {name=M1A
+T {2IS SOURCES} 860 -1180 0 0 0.4 0.4 {}
+T {IB SOURCE AND VB DIODE} 1380 -1180 0 0 0.4 0.4 {}
+T {TAIL REFERENCE} 2360 -1180 0 0 0.4 0.4 {}
+T {CASCODES AND SPLITTERS} 60 -820 0 0 0.4 0.4 {}
+T {VGS COPY DIODES} 950 -800 0 0 0.4 0.4 {}
+T {TRIODE INPUT} 40 -600 0 0 0.4 0.4 {}
+T {TAIL} 40 -440 0 0 0.4 0.4 {}
+T {450 um2 class, offset budget} 910 -1005 0 0 0.2 0.2 {}
+T {cascode, high output resistance} 910 -905 0 0 0.2 0.2 {}
+T {matched to MPA} 1190 -1005 0 1 0.2 0.2 {}
+T {matched to MPAC} 1190 -905 0 1 0.2 0.2 {}
+T {Ib} 1430 -1005 0 0 0.2 0.2 {}
+T {cascode of Ib} 1430 -905 0 0 0.2 0.2 {}
+T {two fingers of a 2Is source, 5 uA} 2410 -1005 0 0 0.2 0.2 {}
+T {60 um2 for the offset budget
+against the gate load on GA and GB,
+body at S in the isolated well} 350 -665 0 1 0.2 0.2 {}
+T {equal to M2A, takes half of M1A} 610 -665 0 0 0.2 0.2 {}
+T {matched to M3A} 1630 -665 0 1 0.2 0.2 {}
+T {matched to M2A} 1890 -665 0 0 0.2 0.2 {}
+T {equal to M2A so Vgs4 copies Vgs2} 910 -665 0 0 0.2 0.2 {}
+T {matched to M4A} 1190 -665 0 1 0.2 0.2 {}
+T {triode, 36 um2 for offset, two fingers
+as in the layout, body at S in deep n-well} 490 -505 0 0 0.2 0.2 {}
+T {sets Vds1 from 2Is at Vovb} 1040 -505 0 1 0.2 0.2 {}
+T {matched to M1A} 1750 -505 0 1 0.2 0.2 {}
+T {standard Vt against lvt M1C,
+Vovb tempco} 1430 -505 0 0 0.2 0.2 {}
+T {carries the stack
+along with an input
+common-mode step} 300 -530 0 0 0.2 0.2 {}
+T {matched to CXP} 2180 -530 0 0 0.2 0.2 {}
+T {strong inversion,
+low loop gain} 330 -345 0 0 0.2 0.2 {}
+T {fixed tail unit, 5 uA} 570 -345 0 0 0.2 0.2 {}
+T {fixed tail unit} 750 -345 0 0 0.2 0.2 {}
+T {fixed tail unit} 930 -345 0 0 0.2 0.2 {}
+T {fixed tail unit} 1110 -345 0 0 0.2 0.2 {}
+T {fixed tail unit} 1290 -345 0 0 0.2 0.2 {}
+T {fixed tail unit} 1470 -345 0 0 0.2 0.2 {}
+T {clamp, off in operation, keeps
+TB from running away with S at 0} 1650 -345 0 0 0.2 0.2 {}
+T {follows M5 at equal density,
+so R tracks S} 2670 -395 0 0 0.2 0.2 {}
+T {reference unit, Vds held at S} 2670 -295 0 0 0.2 0.2 {}
+N 480 -540 510 -540 {lab=S}
+N 1730 -540 1760 -540 {lab=S}
+N 1020 -540 1050 -540 {lab=S}
+N 1420 -540 1450 -540 {lab=VSS}
+N 1420 -1040 1450 -1040 {lab=VDD}
+N 1420 -940 1450 -940 {lab=VDD}
+N 1420 -1100 1420 -1070 {lab=VDD}
+N 1420 -1010 1420 -970 {lab=pb}
+N 1420 -910 1420 -600 {lab=GC}
+N 1420 -600 1420 -570 {lab=GC}
+N 1380 -600 1380 -540 {lab=GC}
+N 1380 -600 1420 -600 {lab=GC}
+N 1090 -540 1380 -540 {lab=GC}
+N 1420 -510 1420 -460 {lab=S}
+N 330 -700 360 -700 {lab=S}
+N 600 -700 630 -700 {lab=S}
+N 1880 -700 1910 -700 {lab=S}
+N 1610 -700 1640 -700 {lab=S}
+N 900 -700 930 -700 {lab=S}
+N 1170 -700 1200 -700 {lab=S}
+N 900 -1040 930 -1040 {lab=VDD}
+N 900 -940 930 -940 {lab=VDD}
+N 1170 -1040 1200 -1040 {lab=VDD}
+N 1170 -940 1200 -940 {lab=VDD}
+N 900 -1100 900 -1070 {lab=VDD}
+N 1200 -1100 1200 -1070 {lab=VDD}
+N 900 -1010 900 -970 {lab=pa}
+N 1200 -1010 1200 -970 {lab=px}
+N 2400 -1040 2430 -1040 {lab=VDD}
+N 2400 -1100 2400 -1070 {lab=VDD}
+N 900 -910 900 -860 {lab=GA}
+N 860 -760 860 -700 {lab=GA}
+N 860 -760 900 -760 {lab=GA}
+N 1200 -910 1200 -820 {lab=GB}
+N 1240 -760 1240 -700 {lab=GB}
+N 1200 -760 1240 -760 {lab=GB}
+N 480 -860 480 -700 {lab=GA}
+N 1640 -860 1640 -730 {lab=GA}
+N 1760 -820 1760 -700 {lab=GB}
+N 600 -820 600 -730 {lab=GB}
+N 360 -880 360 -730 {lab=IOUTP}
+N 100 -880 360 -880 {lab=IOUTP}
+N 1880 -880 1880 -730 {lab=IOUTN}
+N 1880 -880 2280 -880 {lab=IOUTN}
+N 360 -670 360 -620 {lab=DA}
+N 600 -670 600 -620 {lab=DA}
+N 480 -620 480 -570 {lab=DA}
+N 1640 -670 1640 -620 {lab=DB}
+N 1880 -670 1880 -620 {lab=DB}
+N 1760 -620 1760 -570 {lab=DB}
+N 900 -670 900 -620 {lab=DC}
+N 1200 -670 1200 -620 {lab=DC}
+N 1050 -620 1050 -570 {lab=DC}
+N 0 -540 200 -540 {lab=VINP}
+N 200 -540 440 -540 {lab=VINP}
+N 1800 -540 2080 -540 {lab=VINN}
+N 2080 -540 2280 -540 {lab=VINN}
+N 200 -480 200 -460 {lab=S}
+N 2080 -480 2080 -460 {lab=S}
+N 480 -510 480 -460 {lab=S}
+N 1760 -510 1760 -460 {lab=S}
+N 1050 -510 1050 -460 {lab=S}
+N 320 -380 350 -380 {lab=VSS}
+N 320 -460 320 -410 {lab=S}
+N 320 -350 320 -200 {lab=VSS}
+N 560 -380 590 -380 {lab=VSS}
+N 560 -460 560 -410 {lab=S}
+N 560 -350 560 -200 {lab=VSS}
+N 740 -380 770 -380 {lab=VSS}
+N 740 -460 740 -410 {lab=S}
+N 740 -350 740 -200 {lab=VSS}
+N 920 -380 950 -380 {lab=VSS}
+N 920 -460 920 -410 {lab=S}
+N 920 -350 920 -200 {lab=VSS}
+N 1100 -380 1130 -380 {lab=VSS}
+N 1100 -460 1100 -410 {lab=S}
+N 1100 -350 1100 -200 {lab=VSS}
+N 1280 -380 1310 -380 {lab=VSS}
+N 1280 -460 1280 -410 {lab=S}
+N 1280 -350 1280 -200 {lab=VSS}
+N 1460 -380 1490 -380 {lab=VSS}
+N 1460 -460 1460 -410 {lab=S}
+N 1460 -350 1460 -200 {lab=VSS}
+N 1640 -380 1670 -380 {lab=VSS}
+N 1640 -460 1640 -410 {lab=S}
+N 1640 -350 1640 -300 {lab=TB}
+N 1600 -380 1600 -300 {lab=TB}
+N 0 -380 280 -380 {lab=VCM}
+N 520 -380 520 -300 {lab=TB}
+N 700 -380 700 -300 {lab=TB}
+N 880 -380 880 -300 {lab=TB}
+N 1060 -380 1060 -300 {lab=TB}
+N 1240 -380 1240 -300 {lab=TB}
+N 1420 -380 1420 -300 {lab=TB}
+N 2600 -380 2630 -380 {lab=VSS}
+N 2600 -280 2630 -280 {lab=VSS}
+N 2600 -350 2600 -310 {lab=R}
+N 2600 -250 2600 -200 {lab=VSS}
+N 2400 -280 2560 -280 {lab=TB}
+N 2600 -440 2600 -410 {lab=TB}
+N 2400 -440 2600 -440 {lab=TB}
+N 900 -860 900 -760 {lab=GA}
+N 900 -760 900 -730 {lab=GA}
+N 1200 -820 1200 -760 {lab=GB}
+N 1200 -760 1200 -730 {lab=GB}
+N 400 -700 480 -700 {lab=GA}
+N 480 -700 560 -700 {lab=GA}
+N 480 -860 900 -860 {lab=GA}
+N 900 -860 1640 -860 {lab=GA}
+N 1760 -700 1840 -700 {lab=GB}
+N 1680 -700 1760 -700 {lab=GB}
+N 1200 -820 1760 -820 {lab=GB}
+N 600 -820 1200 -820 {lab=GB}
+N 360 -620 480 -620 {lab=DA}
+N 480 -620 600 -620 {lab=DA}
+N 1640 -620 1760 -620 {lab=DB}
+N 1760 -620 1880 -620 {lab=DB}
+N 900 -620 1050 -620 {lab=DC}
+N 1050 -620 1200 -620 {lab=DC}
+N 2400 -300 2400 -280 {lab=TB}
+N 0 -1100 900 -1100 {lab=VDD}
+N 900 -1100 1200 -1100 {lab=VDD}
+N 1200 -1100 1420 -1100 {lab=VDD}
+N 1420 -1100 2400 -1100 {lab=VDD}
+N 2400 -1010 2400 -440 {lab=TB}
+N 2400 -440 2400 -300 {lab=TB}
+N 1640 -300 2400 -300 {lab=TB}
+N 1280 -460 1420 -460 {lab=S}
+N 1420 -460 1460 -460 {lab=S}
+N 1460 -460 1640 -460 {lab=S}
+N 1640 -460 1760 -460 {lab=S}
+N 1760 -460 2080 -460 {lab=S}
+N 520 -300 700 -300 {lab=TB}
+N 700 -300 880 -300 {lab=TB}
+N 1240 -300 1420 -300 {lab=TB}
+N 1420 -300 1600 -300 {lab=TB}
+N 1600 -300 1640 -300 {lab=TB}
+N 0 -200 320 -200 {lab=VSS}
+N 320 -200 560 -200 {lab=VSS}
+N 560 -200 740 -200 {lab=VSS}
+N 740 -200 920 -200 {lab=VSS}
+N 920 -200 1100 -200 {lab=VSS}
+N 1100 -200 1280 -200 {lab=VSS}
+N 1280 -200 1460 -200 {lab=VSS}
+N 1460 -200 2600 -200 {lab=VSS}
+N 200 -460 320 -460 {lab=S}
+N 320 -460 480 -460 {lab=S}
+N 1050 -460 1100 -460 {lab=S}
+N 1100 -460 1280 -460 {lab=S}
+N 880 -300 1060 -300 {lab=TB}
+N 1060 -300 1240 -300 {lab=TB}
+N 480 -460 560 -460 {lab=S}
+N 560 -460 740 -460 {lab=S}
+N 740 -460 920 -460 {lab=S}
+N 920 -460 1050 -460 {lab=S}
+C {iopin.sym} 0 -1100 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 0 -200 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 0 -540 0 0 {name=p3 lab=VINP}
+C {ipin.sym} 2280 -540 0 1 {name=p4 lab=VINN}
+C {opin.sym} 100 -880 0 1 {name=p5 lab=IOUTP}
+C {opin.sym} 2280 -880 0 0 {name=p6 lab=IOUTN}
+C {ipin.sym} 0 -380 0 0 {name=p7 lab=VCM}
+C {ipin.sym} -200 -1100 0 0 {name=p8 lab=VBN}
+C {ipin.sym} -200 -1060 0 0 {name=p9 lab=VBNC}
+C {ipin.sym} -200 -1020 0 0 {name=p10 lab=VBP}
+C {ipin.sym} -200 -980 0 0 {name=p11 lab=VBPC}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 -540 0 0 {name=M1A
 W=12
 L=3
 nf=2
@@ -24,12 +223,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -670 0 1 {name=l1 sig_type=std_logic lab=DA}
-C {lab_pin.sym} -20 -640 0 0 {name=l2 sig_type=std_logic lab=VINP}
-C {lab_pin.sym} 20 -610 0 1 {name=l3 sig_type=std_logic lab=S}
-C {lab_pin.sym} 20 -640 0 1 {name=l4 sig_type=std_logic lab=S}
-T {triode, 25 um2 for offset, body at S in deep n-well} 130 -650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -500 0 0 {name=M1B
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 -540 0 1 {name=M1B
 W=12
 L=3
 nf=2
@@ -37,12 +231,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -530 0 1 {name=l5 sig_type=std_logic lab=DB}
-C {lab_pin.sym} -20 -500 0 0 {name=l6 sig_type=std_logic lab=VINN}
-C {lab_pin.sym} 20 -470 0 1 {name=l7 sig_type=std_logic lab=S}
-C {lab_pin.sym} 20 -500 0 1 {name=l8 sig_type=std_logic lab=S}
-T {matched to M1A} 130 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -360 0 0 {name=M1C
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1070 -540 0 1 {name=M1C
 W=12
 L=3
 nf=2
@@ -50,13 +239,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -390 0 1 {name=l9 sig_type=std_logic lab=DC}
-C {lab_pin.sym} -20 -360 0 0 {name=l10 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 20 -330 0 1 {name=l11 sig_type=std_logic lab=S}
-C {lab_pin.sym} 20 -360 0 1 {name=l12 sig_type=std_logic lab=S}
-T {sets Vds1 from 2Is at Vovb} 130 -370 0 0 0.25 0.25 {}
-T {VB DIODE} 560 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -640 0 0 {name=M5
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -540 0 0 {name=M5
 W=5
 L=2
 nf=1
@@ -64,12 +247,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -670 0 1 {name=l13 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 540 -640 0 0 {name=l14 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 580 -610 0 1 {name=l15 sig_type=std_logic lab=S}
-C {lab_pin.sym} 580 -640 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {standard Vt against lvt M1C, Vovb tempco} 690 -650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -500 0 0 {name=MPB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1040 0 0 {name=MPB
 W=40
 L=6
 nf=2
@@ -77,12 +255,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -470 0 1 {name=l17 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 540 -500 0 0 {name=l18 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 580 -530 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 580 -500 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {Ib} 690 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -360 0 0 {name=MPBC
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -940 0 0 {name=MPBC
 W=40
 L=1
 nf=2
@@ -90,13 +263,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -330 0 1 {name=l21 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 540 -360 0 0 {name=l22 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 580 -390 0 1 {name=l23 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 580 -360 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {cascode of Ib} 690 -370 0 0 0.25 0.25 {}
-T {CASCODES AND SPLITTERS} 1120 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -640 0 0 {name=M2A
+C {sky130_fd_pr/nfet_01v8.sym} 380 -700 0 1 {name=M2A
 W=30
 L=2
 nf=2
@@ -104,12 +271,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 -670 0 1 {name=l25 sig_type=std_logic lab=IOUTP}
-C {lab_pin.sym} 1100 -640 0 0 {name=l26 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1140 -610 0 1 {name=l27 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 1140 -640 0 1 {name=l28 sig_type=std_logic lab=S}
-T {110 um2 class, offset budget} 1250 -650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -500 0 0 {name=M3A
+C {sky130_fd_pr/nfet_01v8.sym} 580 -700 0 0 {name=M3A
 W=30
 L=2
 nf=2
@@ -117,12 +279,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 -530 0 1 {name=l29 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1100 -500 0 0 {name=l30 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1140 -470 0 1 {name=l31 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 1140 -500 0 1 {name=l32 sig_type=std_logic lab=S}
-T {equal to M2A, takes half of M1A} 1250 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -360 0 0 {name=M2B
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -700 0 0 {name=M2B
 W=30
 L=2
 nf=2
@@ -130,12 +287,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 -390 0 1 {name=l33 sig_type=std_logic lab=IOUTN}
-C {lab_pin.sym} 1100 -360 0 0 {name=l34 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1140 -330 0 1 {name=l35 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 1140 -360 0 1 {name=l36 sig_type=std_logic lab=S}
-T {matched to M2A} 1250 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -220 0 0 {name=M3B
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -700 0 1 {name=M3B
 W=30
 L=2
 nf=2
@@ -143,13 +295,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 -250 0 1 {name=l37 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1100 -220 0 0 {name=l38 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1140 -190 0 1 {name=l39 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 1140 -220 0 1 {name=l40 sig_type=std_logic lab=S}
-T {matched to M3A} 1250 -230 0 0 0.25 0.25 {}
-T {VGS COPY DIODES} 1680 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -640 0 0 {name=M4A
+C {sky130_fd_pr/nfet_01v8.sym} 880 -700 0 0 {name=M4A
 W=30
 L=2
 nf=2
@@ -157,12 +303,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -670 0 1 {name=l41 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1660 -640 0 0 {name=l42 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1700 -610 0 1 {name=l43 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 1700 -640 0 1 {name=l44 sig_type=std_logic lab=S}
-T {equal to M2A so Vgs4 copies Vgs2} 1810 -650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=M4B
+C {sky130_fd_pr/nfet_01v8.sym} 1220 -700 0 1 {name=M4B
 W=30
 L=2
 nf=2
@@ -170,13 +311,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -530 0 1 {name=l45 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1660 -500 0 0 {name=l46 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1700 -470 0 1 {name=l47 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 1700 -500 0 1 {name=l48 sig_type=std_logic lab=S}
-T {matched to M4A} 1810 -510 0 0 0.25 0.25 {}
-T {2IS SOURCES} 2240 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -640 0 0 {name=MPA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -1040 0 0 {name=MPA
 W=80
 L=6
 nf=4
@@ -184,12 +319,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -610 0 1 {name=l49 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 2220 -640 0 0 {name=l50 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2260 -670 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2260 -640 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {450 um2 class, offset budget} 2370 -650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -500 0 0 {name=MPAC
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -940 0 0 {name=MPAC
 W=80
 L=1
 nf=4
@@ -197,12 +327,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -470 0 1 {name=l53 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 2220 -500 0 0 {name=l54 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 2260 -530 0 1 {name=l55 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 2260 -500 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {cascode, high output resistance} 2370 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -360 0 0 {name=MPX
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -1040 0 1 {name=MPX
 W=80
 L=6
 nf=4
@@ -210,12 +335,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -330 0 1 {name=l57 sig_type=std_logic lab=px}
-C {lab_pin.sym} 2220 -360 0 0 {name=l58 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2260 -390 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2260 -360 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {matched to MPA} 2370 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -220 0 0 {name=MPXC
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -940 0 1 {name=MPXC
 W=80
 L=1
 nf=4
@@ -223,13 +343,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -190 0 1 {name=l61 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 2220 -220 0 0 {name=l62 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 2260 -250 0 1 {name=l63 sig_type=std_logic lab=px}
-C {lab_pin.sym} 2260 -220 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {matched to MPAC} 2370 -230 0 0 0.25 0.25 {}
-T {TAIL} 2800 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -640 0 0 {name=MPT
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -1040 0 0 {name=MPT
 W=40
 L=6
 nf=2
@@ -237,12 +351,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -610 0 1 {name=l65 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2780 -640 0 0 {name=l66 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2820 -670 0 1 {name=l67 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 -640 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {two fingers of a 2Is source, 5 uA} 2930 -650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -500 0 0 {name=MTR
+C {sky130_fd_pr/nfet_01v8.sym} 2580 -280 0 0 {name=MTR
 W=20
 L=2
 nf=1
@@ -250,12 +359,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -530 0 1 {name=l69 sig_type=std_logic lab=R}
-C {lab_pin.sym} 2780 -500 0 0 {name=l70 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2820 -470 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 -500 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {reference unit, Vds held at S} 2930 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -360 0 0 {name=MK
+C {sky130_fd_pr/nfet_01v8.sym} 2580 -380 0 0 {name=MK
 W=5
 L=2
 nf=1
@@ -263,12 +367,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -390 0 1 {name=l73 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2780 -360 0 0 {name=l74 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 2820 -330 0 1 {name=l75 sig_type=std_logic lab=R}
-C {lab_pin.sym} 2820 -360 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {follows M5 at equal density, so R tracks S} 2930 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -220 0 0 {name=MCL
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -380 2 1 {name=MCL
 W=0.5
 L=2
 nf=1
@@ -276,12 +375,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -250 0 1 {name=l77 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2780 -220 0 0 {name=l78 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2820 -190 0 1 {name=l79 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2820 -220 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {clamp, off in operation; keeps TB from running away with S at 0} 2930 -230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -80 0 0 {name=MTF1
+C {sky130_fd_pr/nfet_01v8.sym} 540 -380 0 0 {name=MTF1
 W=20
 L=2
 nf=1
@@ -289,12 +383,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -110 0 1 {name=l81 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2780 -80 0 0 {name=l82 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2820 -50 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 -80 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {fixed tail unit, 5 uA} 2930 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 60 0 0 {name=MTF2
+C {sky130_fd_pr/nfet_01v8.sym} 720 -380 0 0 {name=MTF2
 W=20
 L=2
 nf=1
@@ -302,12 +391,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 30 0 1 {name=l85 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2780 60 0 0 {name=l86 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2820 90 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 60 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {fixed tail unit} 2930 50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MTF3
+C {sky130_fd_pr/nfet_01v8.sym} 900 -380 0 0 {name=MTF3
 W=20
 L=2
 nf=1
@@ -315,12 +399,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 170 0 1 {name=l89 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2780 200 0 0 {name=l90 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2820 230 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 200 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {fixed tail unit} 2930 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 340 0 0 {name=MTF4
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -380 0 0 {name=MTF4
 W=20
 L=2
 nf=1
@@ -328,12 +407,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 310 0 1 {name=l93 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2780 340 0 0 {name=l94 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2820 370 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 340 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {fixed tail unit} 2930 330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 480 0 0 {name=MTF5
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -380 0 0 {name=MTF5
 W=20
 L=2
 nf=1
@@ -341,12 +415,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 450 0 1 {name=l97 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2780 480 0 0 {name=l98 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2820 510 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 480 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {fixed tail unit} 2930 470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 620 0 0 {name=MTF6
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -380 0 0 {name=MTF6
 W=20
 L=2
 nf=1
@@ -354,12 +423,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 590 0 1 {name=l101 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2780 620 0 0 {name=l102 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2820 650 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 620 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {fixed tail unit} 2930 610 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 760 0 0 {name=MTV
+C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=MTV
 W=5
 L=4
 nf=1
@@ -367,28 +431,64 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 730 0 1 {name=l105 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2780 760 0 0 {name=l106 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2820 790 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 760 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {strong inversion, low loop gain} 2930 750 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 900 0 0 {name=CXP
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -510 2 1 {name=CXP
 model=cap_mim_m3_1
 W=22
 L=22
 MF=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2800 870 0 1 {name=l109 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2800 930 0 1 {name=l110 sig_type=std_logic lab=VINP}
-T {carries the stack along with an input common-mode step} 2930 890 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1040 0 0 {name=CXN
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 -510 2 1 {name=CXN
 model=cap_mim_m3_1
 W=22
 L=22
 MF=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2800 1010 0 1 {name=l111 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2800 1070 0 1 {name=l112 sig_type=std_logic lab=VINN}
-T {matched to CXP} 2930 1030 0 0 0.25 0.25 {}
+C {lab_pin.sym} 510 -540 0 1 {name=l1 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1730 -540 0 0 {name=l2 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1020 -540 0 0 {name=l3 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1450 -540 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1450 -1040 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1450 -940 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 -1040 0 0 {name=l7 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1380 -940 0 0 {name=l8 sig_type=std_logic lab=VBPC}
+C {lab_wire.sym} 1420 -990 3 0 {name=l9 sig_type=std_logic lab=pb}
+C {lab_wire.sym} 1420 -700 3 0 {name=l10 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 330 -700 0 0 {name=l11 sig_type=std_logic lab=S}
+C {lab_pin.sym} 630 -700 0 1 {name=l12 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1910 -700 0 1 {name=l13 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1610 -700 0 0 {name=l14 sig_type=std_logic lab=S}
+C {lab_pin.sym} 930 -700 0 1 {name=l15 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1170 -700 0 0 {name=l16 sig_type=std_logic lab=S}
+C {lab_pin.sym} 930 -1040 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 930 -940 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1170 -1040 0 0 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1170 -940 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -1040 0 0 {name=l21 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 860 -940 0 0 {name=l22 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1240 -1040 0 1 {name=l23 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1240 -940 0 1 {name=l24 sig_type=std_logic lab=VBPC}
+C {lab_wire.sym} 900 -990 3 0 {name=l25 sig_type=std_logic lab=pa}
+C {lab_wire.sym} 1200 -990 3 0 {name=l26 sig_type=std_logic lab=px}
+C {lab_pin.sym} 2430 -1040 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2360 -1040 0 0 {name=l28 sig_type=std_logic lab=VBP}
+C {lab_wire.sym} 700 -860 0 0 {name=l29 sig_type=std_logic lab=GA}
+C {lab_wire.sym} 760 -820 0 0 {name=l30 sig_type=std_logic lab=GB}
+C {lab_wire.sym} 420 -620 0 0 {name=l31 sig_type=std_logic lab=DA}
+C {lab_wire.sym} 1700 -620 0 0 {name=l32 sig_type=std_logic lab=DB}
+C {lab_wire.sym} 980 -620 0 0 {name=l33 sig_type=std_logic lab=DC}
+C {lab_wire.sym} 260 -460 0 0 {name=l34 sig_type=std_logic lab=S}
+C {lab_pin.sym} 350 -380 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 590 -380 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 -380 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 950 -380 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1130 -380 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1310 -380 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1490 -380 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1670 -380 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2630 -380 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2630 -280 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2560 -380 0 0 {name=l45 sig_type=std_logic lab=GC}
+C {lab_wire.sym} 2600 -330 3 0 {name=l46 sig_type=std_logic lab=R}
+C {lab_wire.sym} 2400 -700 3 0 {name=l47 sig_type=std_logic lab=TB}
