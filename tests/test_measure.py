@@ -87,5 +87,23 @@ class Levels(unittest.TestCase):
         self.assertIn("failed", log)
 
 
+class LoopGain(unittest.TestCase):
+    def test_wide_second_pole(self):
+        figures, _ = run("loop_two_pole_wide.sp")
+        self.assertAlmostEqual(figures["dc_gain_db"], 60.0, delta=0.05)
+        self.assertAlmostEqual(figures["crossover_mhz"], 0.786, delta=0.005)
+        self.assertAlmostEqual(figures["phase_margin_deg"], 51.9, delta=0.3)
+
+    def test_close_second_pole(self):
+        figures, _ = run("loop_two_pole_close.sp")
+        self.assertAlmostEqual(figures["crossover_mhz"], 0.508, delta=0.005)
+        self.assertAlmostEqual(figures["phase_margin_deg"], 30.6, delta=0.3)
+
+    def test_missing_return_fails(self):
+        figures, log = run("loop_missing.sp")
+        self.assertNotIn("phase_margin_deg", figures)
+        self.assertIn("Error", log)
+
+
 if __name__ == "__main__":
     unittest.main()
