@@ -16,10 +16,10 @@ T {matched to M1} 520 -365 0 0 0.25 0.25 {}
 T {half the bias unit, 5 uA} 330 -130 0 0 0.25 0.25 {}
 T {0.2 uA bleed, OUT low
 while the bias starts} 660 -70 0 0 0.25 0.25 {}
-T {twice M3, balanced
-at M7's 5 uA} 990 -610 0 0 0.25 0.25 {}
-T {5 uA sink, falling
-slew of stage2} 990 -130 0 0 0.25 0.25 {}
+T {twice M3, holds stage2
+against M7 with margin} 990 -610 0 0 0.25 0.25 {}
+T {1.25 uA sink, a quarter of the tail so
+stage1 wins the race as VBN rises} 990 -130 0 0 0.25 0.25 {}
 T {drives the latch input
 in under 1 ns} 1290 -470 0 0 0.25 0.25 {}
 T {minimum device} 1290 -270 0 0 0.25 0.25 {}
@@ -176,7 +176,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 920 -600 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -120 0 0 {name=M7
-W=2
+W=0.5
 L=2
 nf=1
 mult=1
