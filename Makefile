@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sim check signoff test clean
+.PHONY: all netlist sim check signoff test crossings mismatch clean
 
 all: netlist
 
@@ -28,6 +28,17 @@ signoff: netlist
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: check signoff
+
+# outside CI: the crossings of the ranges, once before the corners count as closed
+crossings: netlist
+	signoff run crossings/crossings.toml
+
+# outside CI: longer mismatch runs, recorded in doc/design_review.rst
+mismatch: netlist
+	@mkdir -p build/mismatch
+	signoff sim signoff/vfc.toml startup --corner ss_cold --samples 100 | tee build/mismatch/startup.txt
+	signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100 | tee build/mismatch/gm_offset.txt
+	signoff sim signoff/vfc.toml gm_dc --corner tt --samples 30 | tee build/mismatch/gm_dc.txt
 
 clean:
 	rm -rf build
