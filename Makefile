@@ -1,11 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 CELLS := vfc_bias vfc_gm vfc_relax vfc_comp vfc_latch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+# KLayout's Python, for the layout picture
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sim check signoff test clean
+.PHONY: all netlist layout layout-png sim check signoff test clean
 
 all: netlist
 
@@ -17,6 +20,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(dir $@) $<
 	@grep -q '^\*\*\.ends' $@ || { echo "xschem: $@ is cut off"; rm -f $@; exit 1; }
 
+# Magic: the drawn core, written with its device cells to build/layout/
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vfc_gm.tcl </dev/null
+	@test -s build/layout/vfc_gm.gds || { echo "magic: layout/vfc_gm.tcl wrote no layout"; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/vfc_gm.gds doc/vfc_gm_layout.png
+
 sim: netlist
 	signoff sim signoff/vfc.toml vfc --corner tt
 
@@ -24,7 +35,7 @@ check:
 	python3 -m unittest discover -s tests -v
 
 # SIGNOFF OPEN exits 0; only SIGNOFF PASS is a sign-off
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: check signoff
