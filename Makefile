@@ -12,13 +12,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/vfc_bias.spice build/netlist/vfc_relax.spice
 
 # xschem: one run per cell; undo_type memory keeps parallel runs from failing
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(dir $@)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(dir $@) $<
 	@grep -q '^\*\*\.ends' $@ || { echo "xschem: $@ is cut off"; rm -f $@; exit 1; }
+
+# plain subcircuits of the schematic netlists, for configurations that include them as netlists
+build/netlist/%.spice: build/xschem/%.spice
+	@mkdir -p $(dir $@)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 # Magic: the drawn core, written with its device cells to build/layout/
 layout:

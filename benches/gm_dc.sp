@@ -11,8 +11,15 @@ einn inn_s 0 vol='0.9-v(vd)/2'
 rinp inp_s inp 10k
 rinn inn_s inn 10k
 
+* TAIL UNIT REPLICA
+* A copy of one fixed tail unit with its gate and drain driven to TB and S gives the
+* unit's Vdsat; the core's own devices are renamed once it is extracted.
+ertb rtb 0 xgm.tb 0 1
+ers rs 0 xgm.s 0 1
+xrtail rs rtb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
-save v(vd) i(vap) i(van) v(xgm.s) v(xgm.da) v(xgm.dc) @m.xgm.xmtf1.msky130_fd_pr__nfet_01v8[vdsat]
+save v(vd) i(vap) i(van) v(xgm.s) v(xgm.da) v(xgm.dc) @m.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
 tran 20n 214u 0 20n
 let t = time
 let n = length(t) - 1
@@ -39,7 +46,7 @@ let s_v = mean(v(xgm.s) * zero) / count
 let vds1_mv = 1000 * mean((v(xgm.dc) - v(xgm.s)) * zero) / count
 let vds1_match_mv = 1000 * mean((v(xgm.da) - v(xgm.dc)) * zero) / count
 let isum_ua = -1e6 * mean((i(vap) + i(van)) * zero) / count
-let margin = v(xgm.s) - @m.xgm.xmtf1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(xgm.s) - @m.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_margin_mv = 1000 * vecmin(margin + 10 * (1 - span))
 
 echo nonlinearity_pct = $&nonlinearity_pct
