@@ -14,14 +14,39 @@ Failures met while building the first-cut converter, each with its cause and the
 ## Tail loop
 
 - **Ringing of 15 to 80% after a replica step.** The output diodes (about 7 pF at 5 uA) give a second pole near 3 MHz. A smaller loop capacitor made the loop ring, and doubling the sense ratio for matching raised the loop gain. The adjustable tail device is now W=10 L=4 in strong inversion, the loop capacitor is 600 um2 of gate with a 10 um poly resistor in series for a lead zero. Overshoot is below 5% at every corner.
-- **Common-mode step settles in about 0.43 us (gm_step).** After the 50 mV step S rises by only 10 mV at first and creeps the remaining 30 mV over 0.8 us, while IN stays up to 9% high. A tail with L=4 in place of L=2 (half the output conductance) made it worse, 518 ns at tt, and was not kept. The cause is not found yet and the row stays open.
-- **Differential step settled in about 0.5 us (now 150 ns).** After a full-scale step the output diodes settle with current-dependent time constants, so the sensed IP + IN is wrong for a few hundred ns and the loop moves the tail. Faster loops ring, and smaller diodes (16 times less gate) still gave 193 ns and break the f0 mismatch budget. With the present loop and the body of M1 tied to S the differential step settles in 149 to 160 ns.
+- **Common-mode step settled in about 0.43 us, differential step in 150 ns (gm_step, first cut).** Three changes tried on the first cut did not close the row: a tail with L=4 (518 ns at tt), output diodes with 16 times less gate (193 ns differential, and the f0 mismatch budget broken) and the body of M2 to M4 moved to S (303 ns common-mode, 191 ns differential).
+- **Ringing after the tail was made independent of S.** With the fixes below the loop lost the damping that the tail's own conductance had given it, and gm_loop overshot by 8 / 0.3 / 18% at tt / ss_cold / ff_hot (MTV W=5) and 22 / 4 / 37% (MTV W=10). The stack's pole, near 1 MHz, now sat close to the crossover. MCC is now 1,600 um2 (W=80 L=20) with MTV W=5 L=4, which brings the overshoot to 0.2 / 1.1 / 0.5% and the crossover to 0.25 to 0.28 MHz with 71 to 73 degrees of phase margin (gm_loop_ac, schematic).
+
+## Settling of the transconductor (gm_stability)
+
+Diagnostic runs of gm_step at tt, with the tail devices replaced by ideal current sources in a copy of the netlist (not committed), separated the causes of the slow common-mode tail:
+
+- **Stack capacitance.** The floating stack (S, DA, DB, DC, GA, GB, GC) can only follow the input common mode by drawing charge through IP + IN, and S moves about 10 mV for each 1% error of IP + IN, so the stack behaves as a capacitance charged through about 10 uS. The gate-to-bulk and junction capacitance of M2 to M4 (about 170 fF a device with the bulk at VSS) gave a time constant near 150 ns. With an ideal tail the common-mode step still took 234 ns; with M2 to M4 halved in area, 125 ns; with their body also at S, 5 ns; and with 0.5 pF added from S to VDD for the isolated well, 66 ns.
+- **Tail conductance.** The six fixed units (1.2 uS each at Vds 0.2 V) and MTV (1.7 uS) let the tail grow 0.24 uA (2.4% of IP + IN) when S rose 20 mV, and the slow loop took about 1 us to remove it.
+- **Gate load on GA.** The differential step is set by the gates of M2, M3 and M4 on GA. Halving their area (W=30 L=2) took it from 150 ns to 56 ns. The offset over 30 samples stayed at 3.5 mV, where W=15 L=2 gave 4.9 mV.
+
+The fixes kept:
+
+- M2 to M4 are W=30 L=2 with their body at S, inside the isolated p-well with M1.
+- The tail reference MTR sits below the follower MK, whose gate is GC, so MTR's Vds tracks S and the mirror ratio holds as S moves. At DC a 50 mV common-mode step now moves each fixed unit by 1.5 nA. The first version had a second DC solution, with S at 2.5 mV, MTR in deep triode and TB at 1.6 V, which the operating point found. The clamp MCL (TB to S) keeps TB within a threshold of S and removes it.
+- CXP and CXN (1 pF each, from VINP and VINN to S) carry the charge that the stack needs for a common-mode step, so it no longer flows through IP + IN. A differential step puts equal and opposite charge on S. The common-mode settling stays under 100 ns for 0 to 1 pF of well capacitance at S.
+- MTV is W=5 and MCC W=80 (above). The loop now only trims the static ratio error of the tail, and no longer reacts to the output diodes' lag after a differential step, which had left IP + IN 1.3% high for 300 ns at ff_hot.
+
+Results on the schematic (`signoff sim signoff/vfc.toml gm_step --corner ...`): differential step 78 / 91 / 71 ns and common-mode step 10 / 13 / 8 ns at tt / ss_cold / ff_hot.
+
+On the extracted core (CI run) the wiring on GA and GB (about 81 fF each) slows the differential step to 95 / 109 / 86 ns; the common-mode step takes 9 to 13 ns. Magic puts 182 fF of well junction at S. The kit's pw2dn junction for the drawn well (1,417 um2, 160 um of edge) is 0.40 pF at 1.6 V reverse bias. One run outside CI added a capacitor at S to the extracted netlist of gm_step: with 0.22 pF (the kit's figure in place of Magic's) the common-mode step took 9 / 12 / 8 ns, and with the whole 0.40 pF on top of Magic's 9 / 12 / 120 ns, which leaves 20 ns of the row at ff_hot.
+
+The tail loop on the extracted core (gm_loop_ac, CI run) crosses at 0.28 / 0.24 / 0.28 MHz with 70 / 72 / 69 degrees of phase margin and 43 / 42 / 44 dB of DC gain at tt / ss_cold / ff_hot; at the six crossings the phase margin is 67 to 72 degrees.
+
+Halving M2 to M4 cost offset: 4.96 mV over the 30 CI samples and 4.35 mV over 100 on the extracted core, against 5 mV. A larger M2 to M4 would win it back only with a slower differential step.
 
 ## Relaxation core
 
 - **Converter nonlinearity 6.5% (vfc, tt).** The output copies sat at 0.2 V source-drain because the charge cascode's source was at 1.6 V, so the IP copy delivered only 75% of small-signal changes. The copies are now W=60 L=8 and the cascode W=40 L=0.5, which leaves them 0.3 V, and the slope is 0.986.
 - **Runt reset at ff_hot, +100 mV.** The discharge switches took their gates from buffered latch outputs that moved before the latch had regenerated, so a comparator pulse could be cut short and the latch fell back. Q and QB are now buffered from their own core nodes, each discharge waits for its holding node through two slow inverters, and a capacitor is discharged only when Q and QB agree (both high or both low discharges neither).
 - **Latch stuck mid-rail after power-up (ff_hot).** While the bias came up both comparators pulsed high together, and a NOR latch released from S = R = 1 went metastable. The QB side is now an AOI that ignores S while R is high, so S and R together give the reset state.
+
+- **Latch set at power-up in 1 of 100 ss_cold samples (startup, `make mismatch`).** While VBN rose, the comparator's stage-2 sink M7 pulled stage2 down as fast as the input pair pulled stage1, because both carried the tail current. Both comparators pulsed S and R to the rail together in every sample, and where R fell 2 ns before S the latch was set, so FOUT rose twice within 26 ns of enable and the start-up figure read 0.03 us. M7 is now W=0.5 L=2 (1.25 uA, a quarter of the tail), so stage1 wins the race and stage2 stays above 1 V in the samples that failed. The slower stage-2 fall lowers f0 by 1.5 to 3% and K at ff_hot from 4.40 to 4.28 MHz/V.
 
 ## Bias
 
