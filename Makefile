@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png sim check signoff test crossings mismatch clean
+.PHONY: all netlist layout layout-png sim check signoff test crossings mismatch plots clean
 
 all: netlist
 
@@ -55,6 +55,11 @@ mismatch: netlist layout
 	signoff sim signoff/vfc.toml startup --corner ss_cold --samples 100 | tee build/mismatch/startup.txt
 	signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100 | tee build/mismatch/gm_offset.txt
 	signoff sim signoff/vfc.toml gm_dc --corner tt --samples 30 | tee build/mismatch/gm_dc.txt
+
+# outside CI: datasheet plots in doc/, with matplotlib installed for this python3 first
+plots: netlist layout
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --user matplotlib || apt-get install -y python3-matplotlib
+	python3 scripts/plots.py
 
 clean:
 	rm -rf build

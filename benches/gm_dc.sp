@@ -56,6 +56,24 @@ echo vds1_mv = $&vds1_mv
 echo vds1_match_mv = $&vds1_match_mv
 echo tail_margin_mv = $&tail_margin_mv
 echo isum_ua = $&isum_ua
+
+* DEVIATION CURVE FOR THE DATASHEET
+* Each point is the last time step at or before its 5 mV mark. The mark is moved 1 ns on,
+* so rounding of the time scale cannot drop the end of the ramp.
+let deviation_pct = 100 * (y - line) / abs(y_last - y_first)
+let points = 81
+let vd_mv = vector(points)
+let dev_pct = vector(points)
+let k = 0
+while k lt points
+  let index = floor(0.5 + length(t) * mean(t le (14e-6 + k * 2.5e-6 + 1e-9))) - 1
+  let vd_mv[k] = 1000 * x[index]
+  let dev_pct[k] = deviation_pct[index]
+  let k = k + 1
+end
+setscale vd_mv
+set wr_vecnames
+wrdata gm_dc_deviation.txt dev_pct
 .endc
 
 .end

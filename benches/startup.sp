@@ -10,7 +10,7 @@ vinn inn_s 0 0.9
 ven en 0 pwl(0 0 0.1u 0 0.101u {vdd})
 
 .control
-save v(fout) v(xdut.vbp) v(vdd)
+save v(fout) v(xdut.vbp) v(xdut.vc1) v(vdd)
 tran 2n 9u
 let t = time
 let n = length(t) - 1
@@ -39,6 +39,27 @@ let vbp_settle_us = settle_ns / 1000
 echo startup_us = $&startup_us
 echo f0_mhz = $&f0_mhz
 echo vbp_settle_us = $&vbp_settle_us
+
+* WAVEFORMS TO 3 us FOR THE DATASHEET
+* One point every 5 ns, the last time step at or before each mark.
+let points = 601
+let time_us = vector(points)
+let vbp_v = vector(points)
+let vc1_v = vector(points)
+let fout_v = vector(points)
+let k = 0
+while k lt points
+  let index = floor(0.5 + length(t) * mean(t le (k * 5e-9 + 1e-12))) - 1
+  let time_us[k] = 1e6 * t[index]
+  let vbp_v[k] = v(xdut.vbp)[index]
+  let vc1_v[k] = v(xdut.vc1)[index]
+  let fout_v[k] = v(fout)[index]
+  let k = k + 1
+end
+setscale time_us
+set wr_vecnames
+set wr_singlescale
+wrdata startup_waves.txt vbp_v vc1_v fout_v
 .endc
 
 .end
