@@ -55,3 +55,9 @@ Halving M2 to M4 cost offset: 4.96 mV over the 30 CI samples and 4.35 mV over 10
 ## Simulation
 
 - **False FOUT edges.** The trapezoidal rule rang on the latch outputs and crossed the FOUT threshold, and at the default reltol a single time step could flip the latch with S at 17 mV. Every bench runs with Gear integration and reltol 1e-4 (`[spice]` in signoff/vfc.toml). With these settings the same samples give regular periods.
+
+## Model
+
+- **Icarus ran out of memory at an input step.** The first model integrated the charge with a timer of (C Vth - charge) / Ichg. When the input changed a few femtocoulombs short of the threshold, the remaining time rounded to zero at the 1 ps precision, the charge never grew, and the loop spun at one time step. The threshold is now reached when the timer itself fires, and the charge is only integrated when an input change wakes the loop first.
+- **Verilator refused the first model.** It stopped EN from another process with `disable` on a named block, which Verilator does not support. Every wait in the model now also wakes on the falling EN, and the loop ends when EN is low, so the model runs in both simulators with the same frequencies.
+- **A planted M5 of the wrong threshold flavour stopped the converter.** With M5 in nfet_01v8_lvt the core took its latched state (IP + IN 61 uA, IN near zero) and FOUT never rose, so no row could be measured. A fault that only crashes a bench is not a catch, so the circuit fault that moves a model figure is a slip in the I0 sink of vfc_relax instead (W=3.4 for 4.3): the model bench prints I0 at 7.80 uA in place of 10.21 uA at tt, and the f0 row fails at ss_cold with 1.35 MHz.
