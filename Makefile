@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png sim check signoff test crossings mismatch clean
+.PHONY: all netlist layout layout-png sim check signoff test crossings mismatch flow clean
 
 all: netlist
 
@@ -55,6 +55,9 @@ mismatch: netlist layout
 	signoff sim signoff/vfc.toml startup --corner ss_cold --samples 100 | tee build/mismatch/startup.txt
 	signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100 | tee build/mismatch/gm_offset.txt
 	signoff sim signoff/vfc.toml gm_dc --corner tt --samples 30 | tee build/mismatch/gm_dc.txt
+
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build

@@ -1,0 +1,6 @@
+# SDC AGAIN WITH THE TREE BUILT
+set ::clock_tree_built 1
+source $::env(COUNTER_SDC_FILE)
+
+repair_timing_helper
+detailed_placement
