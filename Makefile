@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png sim check signoff test crossings mismatch plots clean
+.PHONY: all netlist layout layout-png sim check signoff test crossings mismatch plots flow clean
 
 all: netlist
 
@@ -60,6 +60,9 @@ mismatch: netlist layout
 plots: netlist layout
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --user matplotlib || apt-get install -y python3-matplotlib
 	python3 scripts/plots.py
+
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build
