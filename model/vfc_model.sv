@@ -39,38 +39,54 @@ module vfc_model #(
     // RELAXATION
     // Each half-period charges one capacitor from 0 V to VTH, then the comparator and
     // latch take TD to swap capacitors. The charge is integrated across input changes,
-    // and while the charge current is zero or below no edge is scheduled. EN low stops
-    // the oscillator at once, with FOUT low and both capacitors empty.
-    logic q, reached;
+    // and while the charge current is zero or below no edge is scheduled and the
+    // capacitor holds. EN low stops the oscillator at once, with FOUT low and both
+    // capacitors empty.
+    logic q;
+    logic alarm;                    // the latest timer has run out
+    int unsigned armed, expired;    // tickets of the latest timer and of the last to run out
     real charge, current, since;
+
+    // Each timer is a delayed update of expired. One left behind by an input change still
+    // runs out, but no longer matches the latest ticket.
+    /* verilator lint_off ZERODLY */
+    task automatic arm(input real delay_ns);
+        armed++;
+        alarm = 1'b0;
+        expired <= #(delay_ns) armed;
+    endtask
+    /* verilator lint_on ZERODLY */
+
+    always @(expired)
+        if (expired == armed) alarm = 1'b1;
 
     always begin
         q = 1'b0;
         wait (EN === 1'b1 && VDD === 1'b1 && VSS === 1'b0);
         while (EN === 1'b1) begin
             charge = 0.0;
-            reached = 1'b0;
-            while (!reached && EN === 1'b1) begin
+            alarm = 1'b0;
+            while (!alarm && EN === 1'b1) begin
                 current = charge_current(VINP - VINN);
                 since = $realtime;
-                if (current > 0.0)
-                    fork
-                        #((C * VTH - charge) / current * 1.0e9) reached = 1'b1;
-                        @(VINP or VINN or negedge EN);
-                    join_any
-                else
+                if (current > 0.0) begin
+                    arm((C * VTH - charge) / current * 1.0e9);
+                    @(VINP or VINN or negedge EN or posedge alarm);
+                end else begin
+                    armed++;
                     @(VINP or VINN or negedge EN);
-                disable fork;
-                charge = charge + current * ($realtime - since) * 1.0e-9;
+                end
+                if (!alarm) charge = charge + current * ($realtime - since) * 1.0e-9;
+                if (charge < 0.0) charge = 0.0;
             end
 
-            if (reached)
-                fork
-                    #(TD * 1.0e9) q = ~q;
-                    @(negedge EN);
-                join_any
-            disable fork;
+            if (alarm) begin
+                arm(TD * 1.0e9);
+                @(negedge EN or posedge alarm);
+                if (EN === 1'b1) q = ~q;
+            end
         end
+        armed++;
     end
 
     assign FOUT = q;
