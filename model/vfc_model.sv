@@ -44,21 +44,24 @@ module vfc_model #(
     // capacitors empty.
     logic q;
     logic alarm;                    // the latest timer has run out
-    int unsigned armed, expired;    // tickets of the latest timer and of the last to run out
+    realtime due;                   // when the latest timer runs out, in ns
     real charge, current, since;
 
-    // Each timer is a delayed update of expired. One left behind by an input change still
-    // runs out, but no longer matches the latest ticket.
+    // A timer left behind by an input change still runs out, but at a time other than due,
+    // so it is ignored. The times are compared to the 1 ps precision, and a charge a hair
+    // below VTH may give a zero delay.
     /* verilator lint_off ZERODLY */
     task automatic arm(input real delay_ns);
-        armed++;
         alarm = 1'b0;
-        expired <= #(delay_ns) armed;
+        due = $realtime + delay_ns;
+        fork
+            begin
+                #(delay_ns);
+                if ($realtime > due - 0.001 && $realtime < due + 0.001) alarm = 1'b1;
+            end
+        join_none
     endtask
     /* verilator lint_on ZERODLY */
-
-    always @(expired)
-        if (expired == armed) alarm = 1'b1;
 
     always begin
         q = 1'b0;
@@ -73,7 +76,7 @@ module vfc_model #(
                     arm((C * VTH - charge) / current * 1.0e9);
                     @(VINP or VINN or negedge EN or posedge alarm);
                 end else begin
-                    armed++;
+                    due = -1.0;
                     @(VINP or VINN or negedge EN);
                 end
                 if (!alarm) charge = charge + current * ($realtime - since) * 1.0e-9;
@@ -86,7 +89,7 @@ module vfc_model #(
                 if (EN === 1'b1) q = ~q;
             end
         end
-        armed++;
+        due = -1.0;
     end
 
     assign FOUT = q;

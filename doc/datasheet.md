@@ -1,0 +1,149 @@
+# VFC: voltage-to-frequency converter hard IP for SKY130
+
+The VFC turns a differential sensor voltage into a pulse rate for a wearable biosensor chip. At 0 V differential input it runs near 2 MHz, and it moves by about 4 MHz/V over +-200 mV at a 0.9 V common mode. It works from 1.6 to 1.95 V and 0 to 70 C with no trim. A gated counter turns the pulse rate into a 12-bit code over a 1 ms window of the 16 MHz system clock.
+
+The input stage is a triode-region transconductor with Vgs compensation, after the triode V-I converter paper (section "The complete circuit"). Triode devices M1A and M1B take the floating input, and cascodes hold their drain-source voltage equal to that of a third triode device, M1C, so the differential output current stays linear in the input. A two-capacitor relaxation core integrates the charge current I0 + (IP - IN) against the reference VREF, and an SR latch alternates the capacitors.
+
+```
+VINP,VINN --> vfc_gm --IOUTP,IOUTN--> vfc_relax --VC1--> vfc_comp(1) --S--> vfc_latch --> FOUT --> vfc_counter --> code
+                 ^  <------ VCM ------    ^  ^   --VC2--> vfc_comp(2) --R-->    |                 ^
+IREF -----> vfc_bias --VBN,VBNC,VBP,VBPC--+  +------------ Q,QB ---------------+             clk, start
+VREF --------------------------------------------------> (comparator threshold)
+EN ---------------------------------------------------------------------------> vfc_latch, vfc_relax
+```
+
+The output frequency is
+
+    Ichg = I0 + GAIN * (IP - IN),   IP - IN = Gm (Vd - Vos), clamped to +-2 Is
+    f    = Ichg / (2 (C Vth + td Ichg))
+
+with Vd = VINP - VINN, C the capacitance at one capacitor node, Vth the comparator threshold and td the delay of comparator and latch. The real-number model model/vfc_model.sv implements these equations, and its parameters are measured at each corner (see "Model").
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.6 to 1.95 V |
+| VSS | ground | |
+| VINP, VINN | input | Differential input, +-200 mV around 0.9 V |
+| IREF | input | Reference current, 10 uA into the pin |
+| VREF | input | Threshold of both comparators, 0.9 V |
+| EN | input | High runs the oscillator. Low stops it at once with FOUT low and both capacitors discharged |
+| FOUT | output | Rail-to-rail, about 50% duty, f0 + K Vd |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.6 to 1.95 V |
+| Temperature | 0 to 70 C |
+| Input | +-200 mV differential at 0.9 V common mode, each input through 10 kOhm |
+| IREF | 10 uA from its own supply, not counted in the supply current |
+| VREF | 0.9 V through 1 kOhm |
+| FOUT load | 25 fF (counter input and wire) |
+
+Every figure below was simulated under these conditions at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 70 C, resistors and capacitors low).
+
+## Figures
+
+Source: vfc_gm is its extracted layout (Magic, capacitance only), and vfc_bias, vfc_relax, vfc_comp and vfc_latch are schematics with the kit's junction areas, 1 fF of wire load inside a block and 10 fF between blocks. Run: "CI" is `signoff run signoff/vfc.toml` (and signoff/vfc_gm.toml for the core) as `make test` runs it; "mismatch" is `make mismatch`.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Zero-input frequency f0 (MHz) | 1.5 to 2.5 | 1.981 | 1.772 | 2.185 | CI, bench vfc |
+| Sensitivity K (MHz/V) | 3.0 to 5.0 | 3.94 | 3.46 | 4.30 | CI, bench vfc |
+| Deviation of f from its endpoint line at five inputs (%FS) | at most 2 | 0.65 | 0.68 | 0.73 | CI, bench vfc |
+| Supply current, IREF excluded (uA) | at most 120 | 98.6 | | | CI, bench vfc |
+| Transconductor nonlinearity (%FS) | at most 0.3 | 0.222 | 0.212 | 0.206 | CI, bench gm_dc |
+| Transconductor offset, sigma of 30 samples (mV) | at most 5 | 4.96 | | | CI, bench gm_offset |
+| Settling to 1% after a full-scale differential and a 50 mV common-mode step (ns) | at most 140 | 95 | 109 | 86 | CI, bench gm_step |
+| Start-up from enable to the second FOUT edge, each of 20 samples (us) | at most 5 | | 1.32 to 1.42 | | CI, bench startup |
+| f0 after start-up, each of 20 samples (MHz) | 1.5 to 2.5 | | 1.72 to 1.87 | | CI, bench startup |
+| Model against transistors, worst at -200, 0 and +200 mV (%) | at most 3 | 0.16 | 0.10 | 0.10 | CI, bench model |
+| Transconductor nonlinearity, stretch (%FS) | at most 0.1 | 0.222 | 0.212 | 0.206 | CI, bench gm_dc; missed |
+| f0 supply drift, 50 mV either side of the corner's supply (%/V) | at most 2, stretch | 0.36 | 1.82 | 0.79 | CI, bench drift |
+
+Project rows, also judged in CI:
+
+| Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Tail sink Vds - Vdsat over the input range (mV) | at least 50 | 137 | 93; 70 worst of 20 samples | 174 | CI, bench gm_dc |
+| Tail loop overshoot after a 10% replica step (%) | at most 10 | 0.1 | 1.1 | 1.4 | CI, bench gm_loop |
+| Tail loop phase margin (degrees) | at least 45 | 70 | 72 | 69 | CI, bench gm_loop_ac |
+| Starved input device's Vds after start-up at +200 / -200 mV (mV) | at least 5 | 42 | 33; 28 worst of 20 samples | 53 | CI, benches startup_p, startup_n |
+
+Over 100 mismatch samples (mismatch run) the offset sigma is 4.35 mV at tt, and at ss_cold the start-up takes 1.32 to 1.43 us with f0 from 1.69 to 1.88 MHz. Over 30 samples at tt the transconductor's worst nonlinearity is 0.62 %FS, above its 0.3 %FS row, which holds at the corners without mismatch. The six crossings of the ranges (slow and fast process against hot and cold, high and low capacitors, low supply) give K from 3.25 to 4.73 MHz/V and f0 from 1.74 to 2.22 MHz (`make crossings`).
+
+Note that the offset row is met with little margin, and that the nonlinearity stretch row is missed.
+
+![Output frequency against input at the three corners](frequency.png)
+
+![Transconductor deviation from its endpoint line](gm_deviation.png)
+
+![Start-up at ss_cold](startup.png)
+
+The three plots are made by `make plots` (scripts/plots.py), which runs the benches vfc, gm_dc and startup through `signoff sim` at the corners shown, with no mismatch.
+
+Period jitter is not quoted: no .noise run of the converter was made.
+
+## Model
+
+model/vfc_model.sv has the ports of the converter, with VINP and VINN as reals, and runs in Icarus (-g2012) and Verilator (--timing). EN low stops it at once with FOUT low. It clamps IP - IN to +-2 Is and schedules no edge while Ichg is zero or below, and it integrates the charge across input changes.
+
+The model bench (bench model, `python3 benches/model.py`) measures the parameters from block runs at each corner and never from the converter's own frequency:
+
+- Gm, Vos and 2 Is from vfc_gm with its bias and the vfc_relax input as load, at -200, 0 and +200 mV.
+- I0 and the charge path's gain from the current into C1, with the node held at 0.45 V and C1 charging.
+- C from an ac run at VC1 with C1 idle, so it holds the comparator's gate, the switch junctions and the wire load.
+- Vth from a slow ramp at VC1, and td from a ramp at the zero-input slope to Q at half supply, with both comparators and the latch.
+
+It then runs the model in Icarus and the whole converter on transistors at -200, 0 and +200 mV.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gm (uA/V) | 21.18 | 20.84 | 20.96 |
+| Vos (mV) | 0.00 | 0.00 | 0.00 |
+| 2 Is (uA) | 9.95 | 9.77 | 10.11 |
+| I0 (uA) | 10.21 | 10.19 | 10.21 |
+| Charge path gain | 0.984 | 0.980 | 0.988 |
+| C (pF) | 2.745 | 3.076 | 2.431 |
+| Vth (V) | 0.914 | 0.911 | 0.934 |
+| td (ns) | 6.92 | 7.29 | 6.52 |
+| f at -200 / 0 / +200 mV, transistors (MHz) | 1.183 / 1.981 / 2.758 | 1.071 / 1.772 / 2.454 | 1.312 / 2.185 / 3.036 |
+| f at -200 / 0 / +200 mV, model (MHz) | 1.183 / 1.978 / 2.756 | 1.072 / 1.770 / 2.455 | 1.313 / 2.184 / 3.034 |
+| f at -600 / +600 mV, model (MHz) | 0.081 / 3.778 | 0.110 / 3.352 | 0.050 / 4.202 |
+| Worst error (%) | 0.16 | 0.10 | 0.10 |
+
+Vos is zero because the corners run without mismatch. At -600 mV the clamped current leaves I0 - GAIN 2 Is = 0.4 uA at tt, so the model slows to 81 kHz. The transistors were not run at +-600 mV.
+
+## Counter
+
+rtl/vfc_counter.sv counts the rising edges of FOUT during 16,000 cycles of the 16 MHz clock (1 ms) after start. FOUT passes a two-stage synchroniser and an edge detector. At the end of the window code and overflow are loaded and done is high for one cycle. The count saturates at 4,095, with overflow set once an edge arrives at 4,095. The highest frequency within the specification's limits, 3.5 MHz, gives at most 3,500 counts.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | Clock, 16 MHz |
+| rst_n | input | 1 | Asynchronous reset, active low |
+| start | input | 1 | Starts a window; ignored while one runs |
+| fout | input | 1 | Converter output, asynchronous to clk |
+| code | output | 12 | Rising edges counted in the last window |
+| done | output | 1 | High for one cycle when code is valid |
+| overflow | output | 1 | The count saturated at 4,095 |
+
+COUNTER_FIGURES
+
+## Area
+
+| Part | Area (um2) | Source |
+|---|---|---|
+| vfc_gm, drawn core | 10,700 (102.0 x 104.7 um) | LVS figure of `signoff run signoff/vfc_gm.toml` |
+| vfc_relax, not drawn | 25,700 | estimate |
+| vfc_bias, not drawn | 3,000 | estimate |
+| vfc_comp (two), vfc_latch, not drawn | 130 | estimate |
+| Converter | about 39,500 | drawn core plus estimates |
+
+The estimate comes from `python3 scripts/area_estimate.py 10700`. It scales each undrawn block's gate and resistor area by the drawn core's ratio of area to gate area (4.0, which carries the isolated p-well, its rings and the hand-drawn wiring) and adds the capacitor plates. vfc_relax dominates, with C1 and C2 (2,694 um2) and six W=60 L=8 PMOS mirror devices. The estimate is above the 0.025 mm2 budget of the plan. It is likely high, because the undrawn blocks need no isolated well, but it stands until they are drawn.
+
+![Drawn vfc_gm core](vfc_gm_layout.png)
+
+The drawn core is clean in KLayout's and Magic's DRC and matches its schematic in LVS. Antenna and density rules were not run on it.
