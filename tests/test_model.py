@@ -101,6 +101,27 @@ class ModelFrequency(unittest.TestCase):
         self.assertEqual(figures["model_f_m600"], 0.0)
 
 
+class ModelInVerilator(unittest.TestCase):
+    def test_same_frequencies_as_icarus(self):
+        if shutil.which("verilator") is None:
+            raise RuntimeError("verilator is not on PATH")
+        parameters = {"GM": 21e-6, "VOS": 1e-3, "IS2": 10e-6, "I0": 10.2e-6, "GAIN": 0.98,
+                      "C": 2.7e-12, "VTH": 0.91, "TD": 7e-9}
+        with tempfile.TemporaryDirectory() as folder:
+            icarus = model.run_model(parameters, Path(folder))
+            overrides = [f"-G{name}={value:.9e}" for name, value in parameters.items()]
+            subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "--top-module",
+                            "vfc_model_tb", *overrides, "--Mdir", str(Path(folder) / "verilator"),
+                            str(model.DECKS / "vfc_model_tb.sv"), str(ROOT / "model" / "vfc_model.sv")],
+                           check=True, capture_output=True)
+            result = subprocess.run([str(Path(folder) / "verilator" / "Vvfc_model_tb")],
+                                    check=True, capture_output=True, text=True)
+        verilated = model.parse_figures(result.stdout, list(icarus))
+        for name, frequency in icarus.items():
+            self.assertGreater(frequency, 0.0, msg=name)
+            self.assertAlmostEqual(verilated[name] / frequency, 1.0, delta=1e-6, msg=name)
+
+
 class DeckMeasures(unittest.TestCase):
     def test_threshold_and_delay(self):
         figures, _ = run("threshold_delay.sp")
