@@ -68,14 +68,14 @@ Findings of the plan
      - The model had no limits at the input extremes.
      - moderate
      - Model clamps IP - IN to +-2 Is and schedules no edge while Ichg is zero or below.
-     - Model at +-0.6 V, counter cases.
-     - Not built yet (pending: model, counter).
+     - Model bench at +-0.6 V; counter testbench cases with a model whose charge current is below zero at -0.6 V, EN low from the start and EN falling mid-window (row counter_bench).
+     - Met. The model bench runs the model at +-600 mV at every corner (0.08 / 0.11 / 0.05 MHz at -600 mV and 3.78 / 3.35 / 4.20 MHz at +600 mV at tt / ss_cold / ff_hot), and the counter testbench gets code 0 with done on its cycle from a model with no charge current, and the edges before EN fell. While the charge current is zero or below, the model's capacitor holds.
    * - DR10
      - The area target was too small.
      - moderate
      - 0.02 mm2 for the converter, 0.006 mm2 for the drawn core.
-     - Area of the drawn core in the datasheet.
-     - The drawn core is 10,700 um2 (LVS figure vfc_gm.area_um2), inside the 0.011 mm2 target of DR16. The rest of the converter is not drawn.
+     - Area of the drawn core in the datasheet, and an estimate of the rest.
+     - The drawn core is 10,700 um2 (LVS figure vfc_gm.area_um2), inside the 0.011 mm2 target of DR16. The undrawn blocks are estimated at 28,800 um2 (``python3 scripts/area_estimate.py 10700``, their device area scaled by the core's ratio of drawn to gate area), about 0.040 mm2 for the converter, which misses the 0.025 mm2 target and stands in signoff/pending.
    * - R2.1
      - The 50 mV common-mode step cannot show that the slow tail loop is stable: it barely disturbs IP + IN, so a poorly damped loop would pass.
      - moderate
@@ -118,20 +118,20 @@ Findings of the plans for the corners, the drawn core, the model and the counter
      - The quoted first-cut parameters do not close the model's equation (K at most 3.74 MHz/V from Gm and I0, against 3.88 measured).
      - moderate
      - I0 measured at the capacitor node, the charge path's gain as a parameter, C taken at VC1 with its loads.
-     - The model bench (row model_agreement).
-     - Not built yet (pending: model).
+     - The model bench (row model_agreement), which prints each parameter.
+     - Met. At tt the block runs give Gm = 21.18 uA/V, I0 = 10.21 uA (at the capacitor node, C1 charging with the node held at 0.45 V), charge path gain 0.984, C = 2.745 pF at VC1 with its loads, Vth = 0.914 V and td = 6.92 ns. The equation then gives K = GAIN Gm f0 (1 - 2 td f0) / I0 = 3.93 MHz/V against 3.94 from the transistors, and f = 1.183 / 1.978 / 2.756 MHz at -200 / 0 / +200 mV against 1.183 / 1.981 / 2.758 MHz. The worst error is 0.16 / 0.10 / 0.10% at tt / ss_cold / ff_hot.
    * - DR15
      - Icarus has no metastability, so a skipped synchroniser stage or a window one cycle long is invisible to the model cases of the counter bench.
      - moderate
      - Exact cases in the counter bench: a bench-made FOUT away from clock edges, an exact code and done on an exact cycle. The logic fault is one that they see.
      - Counter bench (row counter_bench) and the logic fault.
-     - Not built yet (pending: counter, fault_logic).
+     - Met. The testbench has exact cases with FOUT edges a quarter period away from clock edges, placed at and beside both ends of the window, and checks done on its exact cycle in every case. The logic fault (the edge detector reads the first synchroniser stage) gives codes 3,999 for 4,000 and 3,999 for 3,998 in the two window-end cases, while every model case stays within its one count.
    * - DR16
      - The core did not fit in 6,000 um2: the PMOS rows, the M2 to M4 rows, the M1 array with its deep n-well ring and the tail need about 7,500 um2 before routing.
      - moderate
      - The core targets 0.011 mm2 and the converter 0.025 mm2.
-     - The core's area from LVS.
-     - Met: 10,700 um2 (102.0 x 104.7 um), from ``signoff run signoff/vfc_gm.toml``.
+     - The core's area from LVS, and the estimate of the rest in the datasheet.
+     - Core met: 10,700 um2 (102.0 x 104.7 um), from ``signoff run signoff/vfc_gm.toml``. The converter's estimate, about 0.040 mm2, misses its 0.025 mm2 target (DR10).
    * - DR17
      - The CPU budget left out rows added since the plan, and a crossing added as a corner of signoff/vfc.toml would run every row that has no corners list.
      - moderate

@@ -1,6 +1,6 @@
 # VFC: voltage-to-frequency converter hard IP on SKY130
 
-The converter turns a differential sensor voltage (+-200 mV at 0.9 V common mode) into a pulse rate of about 2 MHz with 4 MHz/V, from 1.6 to 1.95 V and 0 to 70 C, with no trim. A triode-region transconductor with Vgs compensation converts the input into a current, a two-capacitor relaxation core integrates it against a reference threshold, and an SR latch alternates the capacitors. The transconductor core vfc_gm is drawn in Magic and simulated from its extracted layout; the other blocks are simulated from their schematics.
+The converter turns a differential sensor voltage (+-200 mV at 0.9 V common mode) into a pulse rate of about 2 MHz with 4 MHz/V, from 1.6 to 1.95 V and 0 to 70 C, with no trim. A triode-region transconductor with Vgs compensation converts the input into a current, a two-capacitor relaxation core integrates it against a reference threshold, and an SR latch alternates the capacitors. The transconductor core vfc_gm is drawn in Magic and simulated from its extracted layout; the other blocks are simulated from their schematics. A real-number SystemVerilog model of the converter serves chip simulation, and a gated counter turns FOUT into a 12-bit code over 1 ms. doc/datasheet.md lists every figure with its source.
 
 ```
 VINP,VINN --> vfc_gm --IOUTP,IOUTN--> vfc_relax --VC1--> vfc_comp(1) --S--> vfc_latch --> FOUT
@@ -29,8 +29,14 @@ From the run that `make test` makes (`signoff run` on signoff/vfc.toml and signo
 | Tail loop overshoot after a 10% replica step (gm_loop), project row | at most 10% | 0.1 | 1.1 | 1.4 | extracted core | met |
 | Tail loop phase margin (gm_loop_ac), project row | at least 45 degrees | 70 | 72 | 69 | extracted core | met |
 | Starved input device's Vds after full-scale start-up (startup_p, startup_n), project rows | at least 5 mV | 42 | 33; 28 worst of 20 samples | 53 | extracted core, schematic rest | met |
+| Model against transistors at -200, 0 and +200 mV (model) | at most 3% | 0.16 | 0.10 | 0.10 | model from block runs at the corner, extracted core, schematic rest | met |
+| Counter testbench around the model, failed checks (counter) | 0 | 0 | | | model, RTL in Icarus | met |
+| Counter outputs unknown after reset (counter) | 0 | 0 | | | RTL in Icarus | met |
+| Counter setup slack at slow and fast, 5% derate (flow) | at least 0 ns | 47.08 | | | routed counter, sky130hd | met |
+| Counter hold slack at slow and fast, 5% derate (flow) | at least 0 ns | 0.211 | | | routed counter, sky130hd | met |
+| Counter routing, antenna and DRC violations (flow) | 0 | 0 | | | routed counter, sky130hd | met |
 
-The drawn core is 10,700 um2 (102.0 x 104.7 um, LVS figure of `signoff run signoff/vfc_gm.toml`), clean in KLayout's and Magic's DRC and matched by LVS; Magic extracts 1.62 pF of wiring and well capacitance in it. Antenna and density rules were not run.
+The drawn core is 10,700 um2 (102.0 x 104.7 um, LVS figure of `signoff run signoff/vfc_gm.toml`), clean in KLayout's and Magic's DRC and matched by LVS; Magic extracts 1.62 pF of wiring and well capacitance in it. Antenna and density rules were not run. The undrawn blocks are estimated at 28,800 um2 by scaling their device area with the core's ratio of drawn to gate area (`python3 scripts/area_estimate.py 10700`), about 0.040 mm2 for the converter against the 0.025 mm2 budget; this estimate stands in signoff/pending until the blocks are drawn.
 
 Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.222 worst). The supply drift, measured 50 mV either side of each corner's own supply, is 0.36 / 1.82 / 0.79 %/V against 2 %/V.
 
@@ -38,7 +44,7 @@ The offset row meets its limit with little margin: 4.96 mV over the 30 CI sample
 
 Outside CI, `make crossings` runs gm_dc, gm_step, gm_loop_ac, startup and vfc at six crossings of the ranges, and `make mismatch` runs 100 samples of startup and gm_offset and 30 of gm_dc. Their figures are in doc/design_review.rst. Every crossing met the specification's limits (K 3.25 to 4.73 MHz/V). Over 100 samples at ss_cold the start-up takes 1.32 to 1.43 us and f0 is 1.69 to 1.88 MHz. The worst nonlinearity over 30 samples at tt, 0.62 %FS on the extracted core, misses the 0.3 %FS aim set for the tail loop; it is a recorded figure outside CI and stands in signoff/pending.
 
-Not built yet, and listed in signoff/pending: the real-number model and its agreement row, the gated counter with its bench, reset test and flow, the planted circuit fault that moves a model figure, and the planted logic fault. Two planted faults are in place: tests/faults/sense_one_side.patch (common-mode sense on one side, caught by the nonlinearity row) and tests/faults/no_deep_nwell.patch (the core drawn without its deep n-well, caught by LVS).
+Four planted faults are [[fault]] entries of signoff/vfc.toml and signoff/vfc_gm.toml, and each is caught: tests/faults/sense_one_side.patch (common-mode sense on one side, nonlinearity row), tests/faults/i0_sink_width.patch (the I0 sink drawn W=3.4 for 4.3, which moves the model's I0, f0 row at ss_cold), tests/faults/no_deep_nwell.patch (the core drawn without its deep n-well, LVS) and tests/faults/counter_one_sync_stage.patch (the edge detector reading the first synchroniser stage, an exact case of the counter testbench).
 
 ## Commands
 
@@ -50,8 +56,10 @@ Not built yet, and listed in signoff/pending: the real-number model and its agre
 | `make crossings` | Outside CI: the shortest benches at six crossings of the ranges (crossings/crossings.toml) |
 | `make mismatch` | Outside CI: 100 samples of startup at ss_cold and of gm_offset at tt, 30 of gm_dc at tt, written to build/mismatch/ |
 | `make layout-png` | Renders doc/vfc_gm_layout.png from the drawn core with KLayout's Python |
+| `make flow` | Runs the counter through the stock OpenROAD flow into build/flow/ and prints its slack and violations |
+| `make plots` | Installs matplotlib if missing, runs vfc, gm_dc and startup through `signoff sim` and writes the datasheet's plots to doc/ |
 
-The project needs `signoff`, the sign-off command installed on this machine. It judges every row of signoff/vfc.toml at its corners and samples, and the drawn core's DRC, LVS and extracted nonlinearity in signoff/vfc_gm.toml; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending. It also needs ngspice, xschem, Magic, Netgen, KLayout, python3 and the sky130A kit under PDK_ROOT (default /opt/pdk). `.ci/run` installs missing Debian packages and calls `make test`.
+The project needs `signoff`, the sign-off command installed on this machine. It judges every row of signoff/vfc.toml at its corners and samples, and the drawn core's DRC, LVS and extracted nonlinearity in signoff/vfc_gm.toml; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending. It also needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, python3, the sky130A kit under PDK_ROOT (default /opt/pdk), and OpenROAD with Yosys and the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow). `.ci/run` installs missing Debian packages, stops if OpenROAD or its flow scripts are missing, and calls `make test`.
 
 ## Layout of the sources
 
@@ -60,12 +68,16 @@ The project needs `signoff`, the sign-off command installed on this machine. It 
 | xschem/ | Leaf cells vfc_bias, vfc_gm, vfc_relax, vfc_comp, vfc_latch (.sch, .sym), drawn in xschem; each device has the reason for its size beside it |
 | layout/ | vfc_gm.tcl, the Magic script that places the kit's device generators and wires the core |
 | spice/vfc.spice | Top level, hand-written, with the inter-block wire loads |
-| benches/ | ngspice decks, one per bench; benches/measure/ holds the measurement code they share |
-| tests/ | Known-answer tests of the measurement code (tests/cases/ holds their decks) |
+| model/ | vfc_model.sv, the real-number model of the converter |
+| rtl/ | vfc_counter.sv, the gated counter |
+| tb/ | The counter's testbench around the model, its reset test and run.sh |
+| flow/ | config.mk, SDC and scripts of the counter's OpenROAD flow |
+| benches/ | ngspice decks, one per bench; benches/measure/ holds the measurement code they share; benches/model.py and benches/model/ are the model bench |
+| tests/ | Known-answer tests of the measurement code and of the model (tests/cases/ holds their decks), and the planted faults (tests/faults/) |
 | signoff/ | vfc.toml (benches, project rows), vfc.limits.toml (locked rows and corners), vfc_gm.toml (the drawn core), pending |
 | crossings/ | crossings.toml, the crossings of the ranges, run outside CI |
-| scripts/ | layout_png.py, the layout picture |
-| doc/ | design_review.rst (review findings, crossings and mismatch runs), design-notes.md (failures met and their fixes), vfc_gm_layout.png |
+| scripts/ | layout_png.py (the layout picture), plots.py (the datasheet's plots), area_estimate.py (area of the undrawn blocks) |
+| doc/ | datasheet.md with its plots, design_review.rst (review findings, crossings and mismatch runs), design-notes.md (failures met and their fixes) |
 
 ## Ports
 

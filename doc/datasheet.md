@@ -130,7 +130,28 @@ rtl/vfc_counter.sv counts the rising edges of FOUT during 16,000 cycles of the 1
 | done | output | 1 | High for one cycle when code is valid |
 | overflow | output | 1 | The count saturated at 4,095 |
 
-COUNTER_FIGURES
+The counter's testbench (tb/vfc_counter_tb.sv, bench counter) runs around the model with the tt parameters above. It checks code, overflow and the cycle of done in every case:
+
+- The model at -200, 0 and +200 mV and at +-600 mV, against the model's own edges counted by the testbench (within one count).
+- A model whose charge current is below zero at -600 mV (code 0), EN low from the start (code 0) and EN falling mid-window (the edges before it).
+- Exact cases, with FOUT made by the testbench away from clock edges: edges placed at and beside both ends of the window, 4,094, 4,095 and 4,096 edges about saturation, and a 5 MHz FOUT (4,095 with overflow).
+- start held high or pulsed while a window runs, and a reset in mid-window followed by a new start.
+
+The reset test (tb/vfc_counter_reset_tb.sv) drives X on every input before reset and counts the output bits that are X or Z after it.
+
+The counter goes through the stock OpenROAD flow for sky130hd (flow/, `make flow`). The SDC sets the 16 MHz clock, a fifth of the period for the logic outside on each input and output, and a false path from fout into the synchroniser. flow/run.sh times the routed counter at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate on cell and net delays, and counts routing DRC, antenna and KLayout DRC violations. Both corners are timed on the one set of parasitics that the stock flow extracts. The stock flow's LVS fails as installed and was not run.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| Failed checks of the testbench | 0 | 0 | CI, bench counter |
+| Output bits unknown after reset | 0 | 0 | CI, bench counter |
+| Worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 47.08 | CI, bench flow |
+| Worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.211 | CI, bench flow |
+| Routing, antenna and DRC violations | 0 | 0 | CI, bench flow |
+| Standard cells | | 216 after synthesis; 314 routed, with 77 taps and without fill | flow run, 6_report.json |
+| Cell area (um2) | | 2,496 on a 100 x 100 um die | flow run, 6_report.json |
+
+The model also runs in Verilator (`--binary --timing`), with the same frequencies as in Icarus.
 
 ## Area
 
