@@ -137,7 +137,7 @@ Findings of the plans for the corners, the drawn core, the model and the counter
      - moderate
      - Crossings run from their own configuration, crossings/crossings.toml, outside CI. A mended crossing would enter CI in a configuration of its own.
      - The CI run's wall time, printed by .ci/run.
-     - A clean clone ran .ci/run in 231 s of wall time on 8 cores (27 CPU-minutes).
+     - A clean clone with the model bench, the counter testbench and the flow ran .ci/run in 294 s of wall time on 8 cores. The model bench takes about 45 s a corner and the flow about 70 s.
 
 Crossings
 ---------

@@ -1,3 +1,4 @@
+// Reset test of the gated counter, with X on every input before reset.
 `timescale 1ns / 1ps
 
 module vfc_counter_reset_tb;

@@ -1,3 +1,4 @@
+// Self-checking testbench of the gated counter, around the real-number model.
 `timescale 1ns / 1ps
 
 module vfc_counter_tb;
