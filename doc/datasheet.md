@@ -163,7 +163,7 @@ The model also runs in Verilator (`--binary --timing`), with the same frequencie
 | vfc_comp (two), vfc_latch, not drawn | 130 | estimate |
 | Converter | about 39,500 | drawn core plus estimates |
 
-The estimate comes from `python3 scripts/area_estimate.py 10700`. It scales each undrawn block's gate and resistor area by the drawn core's ratio of area to gate area (4.0, which carries the isolated p-well, its rings and the hand-drawn wiring) and adds the capacitor plates. vfc_relax dominates, with C1 and C2 (2,694 um2) and six W=60 L=8 PMOS mirror devices. The estimate is above the 0.025 mm2 budget of the plan. It is likely high, because the undrawn blocks need no isolated well, but it stands until they are drawn.
+The estimate comes from `python3 scripts/area_estimate.py 10700`. It scales each undrawn block's gate and resistor area by the drawn core's ratio of area to gate area (4.0, which carries the isolated p-well, its rings and the hand-drawn wiring) and adds the capacitor plates. vfc_relax dominates, with C1 and C2 (2,694 um2) and six W=60 L=8 PMOS mirror devices. The estimate is above the converter's 0.025 mm2 budget (design review, DR16). It is likely high, because the undrawn blocks need no isolated well, but it stands until they are drawn.
 
 ![Drawn vfc_gm core](vfc_gm_layout.png)
 
