@@ -17,6 +17,7 @@ setcs sourcepath = ( $sourcepath '{ROOT}' )
 BLOCK_FIGURES = ["id_0", "id_m200", "id_p200", "isum_0", "ichg_0", "ichg_m200", "ichg_p200", "c_vc1"]
 COMPARATOR_FIGURES = ["vth", "td"]
 LEVELS = ["f_m200", "f_0", "f_p200"]
+CONVERTER_FIGURES = {"f_m200": "fm200", "f_0": "f0_mhz", "f_p200": "fp200"}  # MHz
 SWING = 0.4  # -200 mV to +200 mV
 
 
@@ -70,9 +71,9 @@ def worst_error_pct(model, transistors):
 
 
 # RUNS
-def write_deck(name, workdir, lines):
-    title, body = (DECKS / name).read_text().split("\n", 1)
-    deck = workdir / name
+def write_deck(source, workdir, lines):
+    title, body = source.read_text().split("\n", 1)
+    deck = workdir / source.name
     deck.write_text("\n".join([title, *lines, body]))
     return deck
 
@@ -106,24 +107,26 @@ def main():
     includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     (workdir / ".spiceinit").write_text(SPICEINIT)
 
-    converter = write_deck("converter.sp", workdir, includes)
+    # the transistors at the model's inputs: the converter bench, which also runs +-100 mV
+    converter = write_deck(ROOT / "benches" / "vfc.sp", workdir, includes)
     converter_run = start_ngspice(converter, workdir)
 
     try:
-        blocks = write_deck("blocks.sp", workdir, includes)
+        blocks = write_deck(DECKS / "blocks.sp", workdir, includes)
         block_figures = finish(start_ngspice(blocks, workdir), blocks, workdir, BLOCK_FIGURES)
         parameters = {**transconductor(block_figures), **charge_path(block_figures)}
 
         # the fast ramp at VC1 takes the zero-input slope
         slope = block_figures["ichg_0"] / block_figures["c_vc1"]
-        comp = write_deck("comp.sp", workdir, includes + [f".param slope={slope:.6e}"])
+        comp = write_deck(DECKS / "comp.sp", workdir, includes + [f".param slope={slope:.6e}"])
         comp_figures = finish(start_ngspice(comp, workdir), comp, workdir, COMPARATOR_FIGURES)
         parameters.update(comparator(comp_figures))
     except BaseException:
         converter_run.kill()
         raise
 
-    transistors = finish(converter_run, converter, workdir, LEVELS)
+    printed = finish(converter_run, converter, workdir, list(CONVERTER_FIGURES.values()))
+    transistors = {level: printed[name] * 1e6 for level, name in CONVERTER_FIGURES.items()}
     model = run_model(parameters, workdir)
 
     print(f"gm_ua_per_v = {parameters['GM'] * 1e6:.4f}")

@@ -119,7 +119,7 @@ Findings of the plans for the corners, the drawn core, the model and the counter
      - moderate
      - I0 measured at the capacitor node, the charge path's gain as a parameter, C taken at VC1 with its loads.
      - The model bench (row model_agreement), which prints each parameter.
-     - Met. At tt the block runs give Gm = 21.18 uA/V, I0 = 10.21 uA (at the capacitor node, C1 charging with the node held at 0.45 V), charge path gain 0.984, C = 2.745 pF at VC1 with its loads, Vth = 0.914 V and td = 6.92 ns. The equation then gives K = GAIN Gm f0 (1 - 2 td f0) / I0 = 3.93 MHz/V against 3.94 from the transistors, and f = 1.183 / 1.978 / 2.756 MHz at -200 / 0 / +200 mV against 1.183 / 1.981 / 2.758 MHz. The worst error is 0.16 / 0.10 / 0.10% at tt / ss_cold / ff_hot.
+     - Met. At tt the block runs give Gm = 21.18 uA/V, I0 = 10.21 uA (at the capacitor node, C1 charging with the node held at 0.45 V), charge path gain 0.984, C = 2.745 pF at VC1 with its loads, Vth = 0.914 V and td = 6.92 ns. The equation then gives K = GAIN Gm f0 (1 - 2 td f0) / I0 = 3.93 MHz/V against 3.94 from the transistors, and f = 1.183 / 1.978 / 2.756 MHz at -200 / 0 / +200 mV against 1.183 / 1.981 / 2.759 MHz from the converter bench vfc. The worst error is 0.16 / 0.09 / 0.12% at tt / ss_cold / ff_hot.
    * - DR15
      - Icarus has no metastability, so a skipped synchroniser stage or a window one cycle long is invisible to the model cases of the counter bench.
      - moderate

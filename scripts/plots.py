@@ -125,6 +125,14 @@ def caption(figure, bench, corners):
                 fontsize=7, color="0.3", linespacing=1.3)
 
 
+def label_input_axes(axes, ylabel, title):
+    axes.set_xlabel("Differential input VINP - VINN (mV)")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+
+
 def render(figure):
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100)
@@ -137,12 +145,8 @@ def frequency_plot(folders, labels):
     for corner in CORNERS:
         printed = figures(folders["vfc", corner], LEVELS)
         axes.plot(INPUTS_MV, [printed[name] for name in LEVELS], marker="o", label=labels[corner])
-    axes.set_xlabel("Differential input VINP - VINN (mV)")
-    axes.set_ylabel("FOUT frequency (MHz)")
     axes.set_xticks(INPUTS_MV)
-    axes.set_title("Output frequency, bench vfc", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    label_input_axes(axes, "FOUT frequency (MHz)", "Output frequency, bench vfc")
     figure.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.2)
     caption(figure, "vfc", CORNERS)
     return render(figure)
@@ -163,11 +167,8 @@ def deviation_plot(folders, labels):
             raise PlotError(f"{path}: deviation beyond the printed {worst} %FS")
         axes.plot(curve["vd_mv"], curve["dev_pct"], label=f"{labels[corner]}, worst {worst:.3f} %FS")
     axes.axhline(0, color="0.5", linewidth=0.8)
-    axes.set_xlabel("Differential input VINP - VINN (mV)")
-    axes.set_ylabel("Deviation from endpoint line (%FS)")
-    axes.set_title("Transconductor deviation from its endpoint line, bench gm_dc", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    label_input_axes(axes, "Deviation from endpoint line (%FS)",
+                     "Transconductor deviation from its endpoint line, bench gm_dc")
     figure.subplots_adjust(left=0.13, right=0.97, top=0.92, bottom=0.2)
     caption(figure, "gm_dc", CORNERS)
     return render(figure)

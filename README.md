@@ -29,7 +29,7 @@ From the run that `make test` makes (`signoff run` on signoff/vfc.toml and signo
 | Tail loop overshoot after a 10% replica step (gm_loop), project row | at most 10% | 0.1 | 1.1 | 1.4 | extracted core | met |
 | Tail loop phase margin (gm_loop_ac), project row | at least 45 degrees | 70 | 72 | 69 | extracted core | met |
 | Starved input device's Vds after full-scale start-up (startup_p, startup_n), project rows | at least 5 mV | 42 | 33; 28 worst of 20 samples | 53 | extracted core, schematic rest | met |
-| Model against transistors at -200, 0 and +200 mV (model) | at most 3% | 0.16 | 0.10 | 0.10 | model from block runs at the corner, extracted core, schematic rest | met |
+| Model against transistors at -200, 0 and +200 mV (model) | at most 3% | 0.16 | 0.09 | 0.12 | model from block runs at the corner, extracted core, schematic rest | met |
 | Counter testbench around the model, failed checks (counter) | 0 | 0 | | | model, RTL in Icarus | met |
 | Counter outputs unknown after reset (counter) | 0 | 0 | | | RTL in Icarus | met |
 | Counter setup slack at slow and fast, 5% derate (flow) | at least 0 ns | 47.08 | | | routed counter, sky130hd | met |

@@ -59,7 +59,7 @@ Source: vfc_gm is its extracted layout (Magic, capacitance only), and vfc_bias, 
 | Settling to 1% after a full-scale differential and a 50 mV common-mode step (ns) | at most 140 | 95 | 109 | 86 | CI, bench gm_step |
 | Start-up from enable to the second FOUT edge, each of 20 samples (us) | at most 5 | | 1.32 to 1.42 | | CI, bench startup |
 | f0 after start-up, each of 20 samples (MHz) | 1.5 to 2.5 | | 1.72 to 1.87 | | CI, bench startup |
-| Model against transistors, worst at -200, 0 and +200 mV (%) | at most 3 | 0.16 | 0.10 | 0.10 | CI, bench model |
+| Model against transistors, worst at -200, 0 and +200 mV (%) | at most 3 | 0.16 | 0.09 | 0.12 | CI, bench model |
 | Transconductor nonlinearity, stretch (%FS) | at most 0.1 | 0.222 | 0.212 | 0.206 | CI, bench gm_dc; missed |
 | f0 supply drift, 50 mV either side of the corner's supply (%/V) | at most 2, stretch | 0.36 | 1.82 | 0.79 | CI, bench drift |
 
@@ -97,7 +97,7 @@ The model bench (bench model, `python3 benches/model.py`) measures the parameter
 - C from an ac run at VC1 with C1 idle, so it holds the comparator's gate, the switch junctions and the wire load.
 - Vth from a slow ramp at VC1, and td from a ramp at the zero-input slope to Q at half supply, with both comparators and the latch.
 
-It then runs the model in Icarus and the whole converter on transistors at -200, 0 and +200 mV.
+It then runs the model in Icarus at the same inputs, and the converter bench vfc on transistors, whose -200, 0 and +200 mV levels are compared.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -109,10 +109,10 @@ It then runs the model in Icarus and the whole converter on transistors at -200,
 | C (pF) | 2.745 | 3.076 | 2.431 |
 | Vth (V) | 0.914 | 0.911 | 0.934 |
 | td (ns) | 6.92 | 7.29 | 6.52 |
-| f at -200 / 0 / +200 mV, transistors (MHz) | 1.183 / 1.981 / 2.758 | 1.071 / 1.772 / 2.454 | 1.312 / 2.185 / 3.036 |
+| f at -200 / 0 / +200 mV, transistors (MHz) | 1.183 / 1.981 / 2.759 | 1.071 / 1.772 / 2.455 | 1.312 / 2.185 / 3.033 |
 | f at -200 / 0 / +200 mV, model (MHz) | 1.183 / 1.978 / 2.756 | 1.072 / 1.770 / 2.454 | 1.313 / 2.184 / 3.034 |
 | f at -600 / +600 mV, model (MHz) | 0.081 / 3.778 | 0.110 / 3.352 | 0.050 / 4.202 |
-| Worst error (%) | 0.16 | 0.10 | 0.10 |
+| Worst error (%) | 0.16 | 0.09 | 0.12 |
 
 Vos is zero because the corners run without mismatch. At -600 mV the clamped current leaves I0 - GAIN 2 Is = 0.4 uA at tt, so the model slows to 81 kHz. The transistors were not run at +-600 mV.
 

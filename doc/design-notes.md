@@ -61,4 +61,4 @@ Halving M2 to M4 cost offset: 4.96 mV over the 30 CI samples and 4.35 mV over 10
 - **Icarus ran out of memory at an input step.** The first model integrated the charge with a timer of (C Vth - charge) / Ichg. When the input changed a few femtocoulombs short of the threshold, the remaining time rounded to zero at the 1 ps precision, the charge never grew, and the loop spun at one time step. The threshold is now reached when the timer itself fires, and the charge is only integrated when an input change wakes the loop first.
 - **The model could not stop for EN in Verilator.** It stopped the oscillator from another process with `disable` on a named block, which Verilator does not support, and the next version's `disable fork` cost 622 s of CPU for the counter testbench. Two other forms failed on the way. In Icarus 13 the automatic variables of a `fork ... join_none` child are shared between calls, so a ticket carried by each timer was overwritten. In Verilator an intra-assignment delay (`x <= #d y`) holds up its process. Each timer is now a `join_none` child that runs out at its own time and counts only if that time is the latest one armed, and every wait of the model also wakes on the falling EN. Icarus and Verilator give the same frequencies to 1 ppm (tests/test_model.py), and Verilator runs the counter testbench in 0.35 s.
 - **A held capacitor was drained below 0 V.** While the charge current was zero or below, the model kept integrating it, so after 1 ms at -0.6 V the first edge came 111 us after the input returned. The charge now stops at zero.
-- **A planted M5 of the wrong threshold flavour stopped the converter.** With M5 in nfet_01v8_lvt the core took its latched state (IP + IN 61 uA, IN near zero) and FOUT never rose, so no row could be measured. A fault that only crashes a bench is not a catch, so the circuit fault that moves a model figure is a slip in the I0 sink of vfc_relax instead (W=3.4 for 4.3): the model bench prints I0 at 7.80 uA in place of 10.21 uA at tt, and the f0 row fails at ss_cold with 1.35 MHz.
+- **A planted M5 of the wrong threshold flavour stopped the converter.** With M5 in nfet_01v8_lvt the core took its latched state (IP + IN 61 uA, IN near zero) and FOUT never rose, so no row could be measured. M5 drawn at half width in layout/vfc_gm.tcl was tried next, but the generator's smaller device no longer met the hand-drawn wires, and the extracted core gave 220 uA/V. A fault that only crashes a bench or breaks the wiring is not a catch, so the circuit fault that moves a model figure is a slip in the I0 sink of vfc_relax instead (W=3.4 for 4.3): the model bench prints I0 at 7.80 uA in place of 10.21 uA at tt, and the f0 row fails at ss_cold with 1.35 MHz.
