@@ -33,7 +33,8 @@ layout:
 layout-png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/vfc_gm.gds doc/vfc_gm_layout.png
 
-sim: netlist
+# every converter bench simulates the extracted core, so the layout comes first
+sim: netlist layout
 	signoff sim signoff/vfc.toml vfc --corner tt
 
 check:

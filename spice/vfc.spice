@@ -3,7 +3,7 @@
 .subckt vfc VDD VSS VINP VINN IREF VREF EN FOUT
 
 * BLOCKS
-xbias VDD VSS IREF VBN VBNC VBP VBPC vfc_bias
+xbias VDD VSS IREF VBN VBNC VBP VBPC EN vfc_bias
 xgm VDD VSS VINP VINN IOUTP IOUTN VCM VBN VBNC VBP VBPC vfc_gm
 xrelax VDD VSS IOUTP IOUTN VCM VBN VBNC VBP VBPC Q QB EN VC1 VC2 vfc_relax
 xcomp1 VDD VSS VC1 VREF VBN S vfc_comp

@@ -8,11 +8,18 @@ T {REFERENCE} -100 -700 0 0 0.4 0.4 {}
 T {VBP} 420 -700 0 0 0.4 0.4 {}
 T {VBNC} 820 -700 0 0 0.4 0.4 {}
 T {VBPC} 1220 -700 0 0 0.4 0.4 {}
-T {unit NMOS of every mirror, 10 uA} 40 -60 0 0 0.25 0.25 {}
+T {POWER-DOWN} 1700 -700 0 0 0.4 0.4 {}
+T {unit NMOS of every mirror, 10 uA,
+keeps IREF while EN is low} 40 -60 0 0 0.25 0.25 {}
 T {isolates the pin from VBN,
 no DC current} 40 -210 0 0 0.25 0.25 {}
-T {copy of the unit, no cascode
-so VBP starts alone} 590 -120 0 0 0.25 0.25 {}
+T {lvt to conduct at 1.6 V,
+open while EN is low} 300 -190 0 0 0.25 0.25 {}
+T {4.25/4 of the unit: its Vds
+is 0.25 V, MNR's 0.75 V} 540 -60 0 0 0.25 0.25 {}
+T {lvt cascode with its gate on
+IREF, so the current is free
+of VDD and VBP starts alone} 560 -255 0 0 0.25 0.25 {}
 T {equal to one 2Is source, 10 uA} 240 -530 0 0 0.25 0.25 {}
 T {quarter of MPR, 2.5 uA} 990 -510 0 0 0.25 0.25 {}
 T {weak diode, VBNC one
@@ -22,14 +29,30 @@ Vsg one Vdsat above VBP} 1390 -510 0 0 0.25 0.25 {}
 T {cascode of MN2, gate on VBNC} 1390 -310 0 0 0.25 0.25 {}
 T {copy of the unit, 10 uA} 1390 -110 0 0 0.25 0.25 {}
 T {1 fF estimated wire load} 1440 -250 0 0 0.25 0.25 {}
+T {EN complement,
+no static current} 1810 -350 0 0 0.25 0.25 {}
+T {holds VBP at VDD while EN
+is low, L=0.5 for pA leakage} 2040 -545 0 0 0.25 0.25 {}
+T {holds VBPC at VDD
+while EN is low} 2340 -545 0 0 0.25 0.25 {}
+T {holds VBN at VSS against the
+open switch, pA when off} 2040 -80 0 0 0.25 0.25 {}
+T {holds VBNC at VSS,
+so MN2C is off} 2340 -80 0 0 0.25 0.25 {}
 N -160 -600 500 -600 {lab=VDD}
 N 500 -600 900 -600 {lab=VDD}
 N 900 -600 1300 -600 {lab=VDD}
+N 1300 -600 1780 -600 {lab=VDD}
+N 1780 -600 1980 -600 {lab=VDD}
+N 1980 -600 2280 -600 {lab=VDD}
 N -160 0 20 0 {lab=VSS}
 N 20 0 500 0 {lab=VSS}
 N 500 0 900 0 {lab=VSS}
 N 900 0 1300 0 {lab=VSS}
 N 1300 0 1560 0 {lab=VSS}
+N 1560 0 1780 0 {lab=VSS}
+N 1780 0 1980 0 {lab=VSS}
+N 1980 0 2280 0 {lab=VSS}
 N 20 -70 20 0 {lab=VSS}
 N 20 -100 40 -100 {lab=VSS}
 N -20 -100 -20 -260 {lab=IREF}
@@ -38,13 +61,21 @@ N -100 -260 -20 -260 {lab=IREF}
 N -20 -260 20 -260 {lab=IREF}
 N 20 -260 240 -260 {lab=IREF}
 N 220 -230 200 -230 {lab=VSS}
-N 240 -200 240 -160 {lab=VBN}
-N 240 -160 320 -160 {lab=VBN}
-N 240 -160 240 -100 {lab=VBN}
-N 240 -100 460 -100 {lab=VBN}
+N 240 -200 240 -190 {lab=nr}
+N 240 -190 240 -180 {lab=nr}
+N 180 -150 200 -150 {lab=EN}
+N 240 -150 260 -150 {lab=VSS}
+N 240 -120 240 -100 {lab=VBN}
+N 240 -100 400 -100 {lab=VBN}
+N 400 -100 460 -100 {lab=VBN}
+N 400 -100 400 -40 {lab=VBN}
 N 500 -70 500 0 {lab=VSS}
 N 500 -100 520 -100 {lab=VSS}
-N 500 -130 500 -300 {lab=VBP}
+N 500 -170 500 -150 {lab=n1}
+N 500 -150 500 -130 {lab=n1}
+N 440 -200 460 -200 {lab=IREF}
+N 500 -200 520 -200 {lab=VSS}
+N 500 -230 500 -300 {lab=VBP}
 N 500 -300 500 -400 {lab=VBP}
 N 500 -400 500 -470 {lab=VBP}
 N 500 -300 600 -300 {lab=VBP}
@@ -84,10 +115,36 @@ N 1300 -70 1300 0 {lab=VSS}
 N 1300 -100 1320 -100 {lab=VSS}
 N 1220 -100 1260 -100 {lab=VBN}
 N 1560 -140 1560 0 {lab=VSS}
+N 1680 -430 1740 -430 {lab=EN}
+N 1740 -480 1740 -430 {lab=EN}
+N 1740 -430 1740 -380 {lab=EN}
+N 1780 -510 1780 -600 {lab=VDD}
+N 1780 -480 1800 -480 {lab=VDD}
+N 1780 -450 1780 -430 {lab=ENB}
+N 1780 -430 1780 -410 {lab=ENB}
+N 1780 -430 1840 -430 {lab=ENB}
+N 1780 -380 1800 -380 {lab=VSS}
+N 1780 -350 1780 0 {lab=VSS}
+N 1980 -530 1980 -600 {lab=VDD}
+N 1980 -500 2000 -500 {lab=VDD}
+N 1920 -500 1940 -500 {lab=EN}
+N 1980 -470 1980 -440 {lab=VBP}
+N 2280 -530 2280 -600 {lab=VDD}
+N 2280 -500 2300 -500 {lab=VDD}
+N 2220 -500 2240 -500 {lab=EN}
+N 2280 -470 2280 -440 {lab=VBPC}
+N 1980 -130 1980 -160 {lab=VBN}
+N 1920 -100 1940 -100 {lab=ENB}
+N 1980 -100 2000 -100 {lab=VSS}
+N 1980 -70 1980 0 {lab=VSS}
+N 2280 -130 2280 -160 {lab=VBNC}
+N 2220 -100 2240 -100 {lab=ENB}
+N 2280 -100 2300 -100 {lab=VSS}
+N 2280 -70 2280 0 {lab=VSS}
 C {iopin.sym} -160 -600 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -160 0 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -100 -260 0 0 {name=p3 lab=IREF}
-C {opin.sym} 320 -160 0 0 {name=p4 lab=VBN}
+C {opin.sym} 400 -40 0 0 {name=p4 lab=VBN}
 C {opin.sym} 1000 -400 0 0 {name=p5 lab=VBNC}
 C {opin.sym} 600 -300 0 0 {name=p6 lab=VBP}
 C {opin.sym} 1380 -380 0 0 {name=p7 lab=VBPC}
@@ -109,7 +166,7 @@ mult=1
 }
 C {lab_pin.sym} 200 -230 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -100 0 0 {name=MN1
-W=4
+W=4.25
 L=2
 nf=1
 mult=1
@@ -178,3 +235,89 @@ m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
+C {ipin.sym} 1680 -430 0 0 {name=p8 lab=EN}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -150 0 0 {name=MSW
+W=2
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 180 -150 0 0 {name=l12 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 260 -150 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -200 0 0 {name=MN1C
+W=40
+L=1
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 440 -200 0 0 {name=l14 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 520 -200 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -480 0 0 {name=MIP
+W=2
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 -480 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -380 0 0 {name=MIN
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 -380 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1840 -430 0 1 {name=l18 sig_type=std_logic lab=ENB}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 -500 0 0 {name=MUP
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 -500 0 0 {name=l19 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2000 -500 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 -440 0 1 {name=l21 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 -500 0 0 {name=MUPC
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -500 0 0 {name=l22 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2300 -500 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2280 -440 0 1 {name=l24 sig_type=std_logic lab=VBPC}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 -100 0 0 {name=MDN
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 -100 0 0 {name=l25 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2000 -100 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1980 -160 0 1 {name=l27 sig_type=std_logic lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -100 0 0 {name=MDNC
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -100 0 0 {name=l28 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2300 -100 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 -160 0 1 {name=l30 sig_type=std_logic lab=VBNC}
+C {lab_wire.sym} 240 -190 0 1 {name=l31 sig_type=std_logic lab=nr}
+C {lab_wire.sym} 500 -150 0 1 {name=l32 sig_type=std_logic lab=n1}

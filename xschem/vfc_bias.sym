@@ -34,3 +34,6 @@ T {VBP} 95 -4 0 1 0.2 0.2 {}
 B 5 117.5 37.5 122.5 42.5 {name=VBPC dir=out}
 L 4 120 40 100 40 {}
 T {VBPC} 95 36 0 1 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=EN dir=in}
+L 4 -120 40 -100 40 {}
+T {EN} -95 36 0 0 0.2 0.2 {}

@@ -74,6 +74,11 @@ T {NOR(QBN, Q), two in series} 2570 315 0 0 0.2 0.2 {}
 T {two in series, 2x width} 2570 475 0 0 0.2 0.2 {}
 T {minimum} 2570 635 0 0 0.2 0.2 {}
 T {Q and QB both high: no discharge} 2870 635 0 0 0.2 0.2 {}
+T {POWER-DOWN} 5200 -1120 0 0 0.4 0.4 {}
+T {minimum inverter} 5290 -805 0 0 0.2 0.2 {}
+T {pulls VCM to VSS while EN is low,
+W=0.42 L=1 empties MCC in under 1 us,
+L=1 keeps its off leakage to picoamperes} 5530 -625 0 0 0.2 0.2 {}
 N 350 -920 380 -920 {lab=VDD}
 N 560 -920 590 -920 {lab=VDD}
 N 990 -920 1020 -920 {lab=VDD}
@@ -247,8 +252,8 @@ N 4860 -680 4860 -610 {lab=VCM}
 N 4860 -550 4860 -440 {lab=vcz}
 N 4860 -440 4920 -440 {lab=vcz}
 N 4960 -410 4960 0 {lab=VSS}
-N 0 -1000 5080 -1000 {lab=VDD}
-N 0 0 5080 0 {lab=VSS}
+N 0 -1000 5600 -1000 {lab=VDD}
+N 0 0 5600 0 {lab=VSS}
 N 0 200 3760 200 {lab=VDD}
 N 0 960 3760 960 {lab=VSS}
 N 220 440 250 440 {lab=VDD}
@@ -353,6 +358,23 @@ N 3600 520 3660 520 {lab=D2}
 N 2560 520 2860 520 {lab=d2a}
 N 2860 520 3000 520 {lab=d2a}
 N 3000 520 3140 520 {lab=d2a}
+N 5260 -1000 5260 -910 {lab=VDD}
+N 5260 -880 5290 -880 {lab=VDD}
+N 5260 -720 5290 -720 {lab=VSS}
+N 5180 -800 5220 -800 {lab=EN}
+N 5220 -880 5220 -800 {lab=EN}
+N 5220 -800 5220 -720 {lab=EN}
+N 5260 -850 5260 -800 {lab=ENB}
+N 5260 -800 5260 -750 {lab=ENB}
+N 5260 -800 5340 -800 {lab=ENB}
+N 5340 -800 5420 -800 {lab=ENB}
+N 5420 -800 5420 -640 {lab=ENB}
+N 5420 -640 5460 -640 {lab=ENB}
+N 5260 -690 5260 0 {lab=VSS}
+N 5500 -700 5500 -670 {lab=VCM}
+N 5500 -700 5560 -700 {lab=VCM}
+N 5500 -640 5530 -640 {lab=VSS}
+N 5500 -610 5500 0 {lab=VSS}
 C {iopin.sym} 0 -1000 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 0 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -200 -1320 0 0 {name=p3 lab=IOUTP}
@@ -1080,3 +1102,39 @@ C {lab_pin.sym} 3600 580 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3660 520 0 1 {name=l135 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 3000 580 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2980 520 0 0 {name=l137 sig_type=std_logic lab=d2a}
+C {sky130_fd_pr/pfet_01v8.sym} 5240 -880 0 0 {name=MENP
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 5240 -720 0 0 {name=MENN
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 5480 -640 0 0 {name=MPD
+W=0.42
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {capa.sym} 5340 -770 0 0 {name=CW24
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 5180 -800 0 0 {name=l138 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 5290 -880 0 1 {name=l139 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5290 -720 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5340 -740 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 5400 -800 0 0 {name=l142 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 5560 -700 0 1 {name=l143 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 5530 -640 0 1 {name=l144 sig_type=std_logic lab=VSS}

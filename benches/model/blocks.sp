@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 1.8
 iref refsup iref 10u
 
-xbias vdd 0 iref vbn vbnc vbp vbpc vfc_bias
+xbias vdd 0 iref vbn vbnc vbp vbpc vdd vfc_bias
 xgm vdd 0 inp inn gp gn vcm vbn vbnc vbp vbpc vfc_gm
 vap gp ip 0
 van gn in 0

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 1.8
 iref refsup iref 10u
 
-xbias vdd 0 iref vbn vbnc vbp vbpc vfc_bias
+xbias vdd 0 iref vbn vbnc vbp vbpc vdd vfc_bias
 xgm vdd 0 inp inn ioutp ioutn vcm vbn vbnc vbp vbpc vfc_gm
 xrelax vdd 0 ioutp ioutn vcm vbn vbnc vbp vbpc q qb en vc1 vc2 vfc_relax
 xcomp1 vdd 0 vc1 vref vbn s vfc_comp
