@@ -40,6 +40,28 @@ The tail loop on the extracted core (gm_loop_ac, CI run) crosses at 0.28 / 0.24 
 
 Halving M2 to M4 cost offset: 4.96 mV over the 30 CI samples and 4.35 mV over 100 on the extracted core, against 5 mV. A larger M2 to M4 would win it back only with a slower differential step.
 
+## Supply drift of Gm (output cascodes)
+
+- **Gm moved 21 %/V of supply (gm_dc, tt, 1.6 and 1.95 V).** M2A and M3A share gate and source, but the drain of M2A was IOUTP, one lvt diode below VDD (about 1.35 V at 1.8 V), while the drain of M3A is GB (about 0.8 V). Their output resistance split the current of M1A unequally, and the split followed VDD. Gm read 20.30 and 21.88 uA/V, and DA - DC 1.7 and 4.9 mV. The cascodes M6A and M6B now sit between CA and IOUTP and between CB and IOUTN. Their gate H is fed by MPH through the diodes M8 and M7 into S, so CA and CB follow the floating stack instead of VDD.
+- **First cut of the cascodes out of saturation at ss_cold (gm_dc and gm_step, schematic).** With M6 to M8 in nfet_01v8 at equal current density, CA sat 50 mV below GB (0.75 V at ss_cold) and H at 1.48 V. At 1.6 V and 0 C, IOUTP falls to 0.81 V at full scale, which left M6 only 10 mV above Vdsat, and MPH was 26 mV into triode. The differential step took 133 ns at ss_cold. GB is itself 0.8 V there, so CA cannot reach GB at that corner. CA is now set 0.12 to 0.14 V below GB at every corner by running M8 at a quarter of the current of M6, and M6 and M8 are nfet_01v8_lvt, which brings H down to 1.29 V. At ss_cold M6 keeps 75 mV above Vdsat at +-200 mV, and MPH keeps 166 mV.
+- **A lower CA costs tail margin and settling time.** With CA below GB, M2A takes less than half of the current of M1A. M1 then carries more current, and S falls by about 10 mV for each 100 mV that CA is lowered. The positive feedback of the splitters also cancels more of the M4 conductance at GA and GB, which slows the differential step. With CA 0.16 V below GB the tail margin at ss_cold was 76 mV, against 93 mV before the cascodes. Even the first cut, with CA only 50 mV below GB, settled in 95 ns against 78 ns at tt on the schematic, because in the old split M4 carried more current than M3.
+- **A tenth finger in the M2 rows broke LU.2.1 (Magic DRC).** With ten fingers a row, the middle fingers lay more than 15 um from the p-well ties at the row ends. M6A, M6B, M7 and M8 are therefore single W=15 fingers. The rows grew to nine fingers each and gave up two of their four dummies, so M2 to M4 still have fingers of the same size on both sides. MPH sits in the gap of the PMOS cascode row above the second TB unit.
+
+Results on the extracted core, before and with the cascodes:
+
+| Figure | Corner | Before | With cascodes |
+|---|---|---|---|
+| Gm at 1.6 and 1.95 V (uA/V) | tt | 20.30, 21.88 | 19.50, 19.87 |
+| Gm drift over 1.6 to 1.95 V (%/V) | tt | 21 | 5.3 |
+| DA - DC at 1.6 and 1.95 V (mV) | tt | 1.7, 4.9 | -0.99, -0.54 |
+| Nonlinearity (%FS) | tt, ss_cold, ff_hot | 0.222, 0.212, 0.206 | 0.145, 0.168, 0.110 |
+| Differential step settling (ns) | tt, ss_cold, ff_hot | 95, 109, 86 | 113, 122, 110 |
+| Tail margin (mV) | ss_cold | 93, worst of 20 samples 70 | 78, worst of 20 samples 70 |
+| Offset sigma over 30 samples (mV) | tt | 4.96 | 4.96 |
+| Converter sensitivity K (MHz/V) | tt, ss_cold, ff_hot | 3.94, 3.46, 4.30 | 3.66, 3.39, 3.83 |
+
+IP + IN itself rises 1.2% over the supply range (9.87 to 9.99 uA), which accounts for about 3.5 %/V of the drift that is left. The common-mode step settles in 13 / 15 / 12 ns. MPH adds 1.27 uA to the supply current at tt. The isolated well is now 1,578 um2, and Magic extracts 1.75 pF of wiring and well capacitance in the core.
+
 ## Relaxation core
 
 - **Converter nonlinearity 6.5% (vfc, tt).** The output copies sat at 0.2 V source-drain because the charge cascode's source was at 1.6 V, so the IP copy delivered only 75% of small-signal changes. The copies are now W=60 L=8 and the cascode W=40 L=0.5, which leaves them 0.3 V, and the slope is 0.986.
