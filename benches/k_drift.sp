@@ -1,26 +1,27 @@
 Sensitivity at 1.6 V and at 1.95 V, at the corner's process and temperature
 .include benches/fixture/vfc_dut.inc
 
-* The supply ramps from 1.6 to 1.95 V between 8 and 9 us, with EN following it. Each
-* supply sees -200 and +200 mV, and each level is measured after its first 1 us.
-vdd vdd 0 pwl(0 1.6 8u 1.6 9u 1.95)
+* The supply ramps from 1.6 to 1.95 V between 13 and 14 us, with EN following it. Each
+* supply sees -200 and +200 mV, and each level is measured from 2 us after its input step,
+* so the tail loop has settled after the start and after every step.
+vdd vdd 0 pwl(0 1.6 13u 1.6 14u 1.95)
 vrefsup refsup 0 1.8
 iref refsup iref 10u
 
-vinp inp_s 0 pwl(0 0.8 5u 0.8 5.001u 1.0 13u 1.0 13.001u 0.8)
-vinn inn_s 0 pwl(0 1.0 5u 1.0 5.001u 0.8 13u 0.8 13.001u 1.0)
-ven en 0 pwl(0 0 0.1u 0 0.101u 1.6 8u 1.6 9u 1.95)
+vinp inp_s 0 pwl(0 0.8 8u 0.8 8.001u 1.0 20u 1.0 20.001u 0.8)
+vinn inn_s 0 pwl(0 1.0 8u 1.0 8.001u 0.8 20u 0.8 20.001u 1.0)
+ven en 0 pwl(0 0 0.1u 0 0.101u 1.6 13u 1.6 14u 1.95)
 
-.tran 2n 17u
+.tran 2n 26u
 
-.meas tran low_m_a when v(fout)=0.8 rise=1 td=2.5u
-.meas tran low_m_b when v(fout)=0.8 rise=3 td=2.5u
-.meas tran low_p_a when v(fout)=0.8 rise=1 td=6u
-.meas tran low_p_b when v(fout)=0.8 rise=3 td=6u
-.meas tran high_p_a when v(fout)=0.975 rise=1 td=11u
-.meas tran high_p_b when v(fout)=0.975 rise=3 td=11u
-.meas tran high_m_a when v(fout)=0.975 rise=1 td=14u
-.meas tran high_m_b when v(fout)=0.975 rise=3 td=14u
+.meas tran low_m_a when v(fout)=0.8 rise=1 td=5u
+.meas tran low_m_b when v(fout)=0.8 rise=3 td=5u
+.meas tran low_p_a when v(fout)=0.8 rise=1 td=10u
+.meas tran low_p_b when v(fout)=0.8 rise=3 td=10u
+.meas tran high_p_a when v(fout)=0.975 rise=1 td=16u
+.meas tran high_p_b when v(fout)=0.975 rise=3 td=16u
+.meas tran high_m_a when v(fout)=0.975 rise=1 td=22u
+.meas tran high_m_b when v(fout)=0.975 rise=3 td=22u
 
 .meas tran k_low_mhz_per_v param='(2e-6/(low_p_b-low_p_a)-2e-6/(low_m_b-low_m_a))/0.4'
 .meas tran k_high_mhz_per_v param='(2e-6/(high_p_b-high_p_a)-2e-6/(high_m_b-high_m_a))/0.4'

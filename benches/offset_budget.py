@@ -30,12 +30,16 @@ def group(cell, model, nodes):
         return "other"
     if gate == source and drain == source:
         return "dummy"
-    if model.endswith("pfet_01v8_lvt"):
+    if model.endswith("pfet_01v8_lvt") and "h" not in ends:
         return "sources" if gate == "vbp" else "source_cascodes"
-    if model.endswith("nfet_01v8_lvt"):
-        return "m1ab" if gate in ("vinp", "vinn") else "m1c"
+    if gate in ("vinp", "vinn"):
+        return "m1ab"
+    if gate == "gc" and model.endswith("nfet_01v8_lvt"):
+        return "m1c"
+    if gate == "h" and ends & {"ioutp", "ioutn"}:
+        return "m6"
     if gate in ("ga", "gb"):
-        if ends & {"ioutp", "ioutn"}:
+        if ends & {"ioutp", "ioutn", "ca", "cb"}:
             return "m2"
         if "dc" in ends:
             return "m4"
