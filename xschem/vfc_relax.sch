@@ -39,16 +39,17 @@ T {switch, sinks the limited current from VCM} 3170 -525 0 0 0.2 0.2 {}
 T {switch} 3530 -525 0 1 0.2 0.2 {}
 T {1 uA, a fifth of the replica} 3360 -265 0 0 0.2 0.2 {}
 T {COMMON-MODE SENSE} 4150 -1120 0 0 0.4 0.4 {}
-T {half of MDP, loop error under 1%} 4230 -885 0 0 0.2 0.2 {}
-T {half of MDN} 4490 -885 0 0 0.2 0.2 {}
+T {half of MDP, 960 um2
+so IP and IN weigh equally} 4230 -885 0 0 0.2 0.2 {}
+T {matched to MSP} 4490 -885 0 0 0.2 0.2 {}
 T {sums (IP + IN) / 2,
 100 um2 for matching} 4210 -585 0 1 0.2 0.2 {}
 T {matched to MNS} 4410 -585 0 0 0.2 0.2 {}
 T {replica, two fingers of a 2Is source} 4710 -885 0 0 0.2 0.2 {}
 T {two fingers of its cascode} 4710 -725 0 0 0.2 0.2 {}
 T {dominant loop pole, 1600 um2 so the loop crosses below the stack pole} 4970 -405 0 0 0.2 0.2 {}
-T {zero near the output
-diode pole} 4875 -545 0 0 0.2 0.2 {}
+T {zero near the output diode pole,
+which the larger MSP and MSN lower} 4875 -545 0 0 0.2 0.2 {}
 T {LOCAL INVERTERS} 100 120 0 0 0.4 0.4 {}
 T {minimum, drives MS2P and the OAI} 230 475 0 0 0.2 0.2 {}
 T {minimum} 230 635 0 0 0.2 0.2 {}
@@ -788,17 +789,17 @@ MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -920 0 0 {name=MSP
-W=30
-L=8
-nf=2
+W=60
+L=16
+nf=4
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4460 -920 0 0 {name=MSN
-W=30
-L=8
-nf=2
+W=60
+L=16
+nf=4
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -845,7 +846,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 4860 -580 0 0 {name=RZ
 W=0.35
-L=10
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
