@@ -188,7 +188,7 @@ set cascode_shift 3.79   ;# cascode source strip above the unit's drain strip
 # isolated p-well, inner edges of its n-well ring
 set iso_left 29.6
 set iso_bottom 48.4
-set iso_width 29.38
+set iso_width 26.38
 set ring_band 1.6
 set ring_inside 1.2   ;# n-well over the deep n-well edge, inside
 set m2_x0 [expr {$iso_left + 2.69}]
@@ -200,7 +200,7 @@ set iso_top [expr {$m1_upper_y + 5.65}]
 set iso_right [expr {$iso_left + $iso_width}]
 
 # tail and small devices, right of the isolated well
-set tail_x0 64.0
+set tail_x0 61.0
 set tail_y 58.8
 set small_y 73.3
 
@@ -275,23 +275,6 @@ foreach {net y} [dict get $cascode_track] {
         [expr {$net eq "GC" ? 0.5 : 0.3}]
 }
 
-# MPH in the gap of the cascode row above the second TB unit. Its gate drops onto the
-# VBP bar, its source reaches the VDD rail on metal3.
-set mph_x [expr {$source_x0 + 9 * $source_pitch + $cascode_shift}]
-mos MPH pfet_01v8_lvt 10 6 $mph_x $cascode_y
-set mph_gate_y [gatey MPH bottom]
-via1 $mph_x $mph_gate_y
-vwire m2 $mph_x [expr {$source_y + 10.405}] $mph_gate_y 0.32
-via1 $mph_x [expr {$source_y + 10.405}]
-set mph_source [strip MPH left]
-via12 $mph_source [expr {$cascode_y - 4.6}]
-vwire m3 $mph_source 1.6 [expr {$cascode_y - 4.6}] 0.4
-via2 $mph_source 1.8
-set h_route_y [expr {$cascode_y + 7.4}]
-set mph_drain [strip MPH right]
-sd MPH right [expr {$cascode_y + 4.0}]
-vwire m2 $mph_drain [expr {$cascode_y + 4.0}] $h_route_y 0.32
-
 # gate bars and their ports
 set vbp_y [expr {$source_y + 10.205 + 0.2}]
 rect m1 [expr {$first_x - 2.98}] [expr {$source_y + 10.205}] [expr {$last_x + 2.98}] [expr {$source_y + 10.6}]
@@ -323,25 +306,21 @@ rect nwell $outer_left $iso_top $outer_right $outer_top
 tapring n [expr {$outer_left + 0.5}] [expr {$outer_bottom + 0.5}] \
     [expr {$outer_right - 0.5}] [expr {$outer_top - 0.5}] 0.6
 
-# M2 TO M8: two rows of W=15 L=2 fingers, the upper row turned by 180 degrees
-# The output cascodes M6 and the bias diodes M7 and M8 stand beside M2 to M4 in place of
-# dummies. A tenth finger in a row would leave its middle over 15 um from the p-well ties.
-set m2_lower {6B 2B 3B 4B 4A 3A 2A 6A 8}
-set m2_upper {dummy 2A 3A 4A 4B 3B 2B 7 dummy}
-set m2_nets [dict create 2A {DA CA GA} 3A {DA GB GA} 4A {DC GA GA} \
-                 4B {DC GB GB} 3B {DB GA GB} 2B {DB CB GB} \
-                 6A {CA IOUTP H} 6B {CB IOUTN H} 7 {S N7 N7} 8 {N7 H H}]
-set m2_lvt {6A 6B 8}
-set m2_order {S GA DA DB DC CA IOUTP IOUTN CB N7 H GB}   ;# GA and GB kept apart
+# M2 TO M4: two rows of W=15 L=2 fingers, the upper row turned by 180 degrees
+set m2_lower {dummy 2B 3B 4B 4A 3A 2A dummy}
+set m2_upper {dummy 2A 3A 4A 4B 3B 2B dummy}
+set m2_nets [dict create 2A {DA IOUTP GA} 3A {DA GB GA} 4A {DC GA GA} \
+                 4B {DC GB GB} 3B {DB GA GB} 2B {DB IOUTN GB}]
+set m2_order {S GA DA DB DC IOUTP IOUTN GB}   ;# GA and GB kept apart
 set m2_left [expr {$m2_x0 - 1.3}]
-set m2_right [expr {$m2_x0 + 24 + 1.3}]
+set m2_right [expr {$m2_x0 + 21 + 1.3}]
 
 foreach {row y edge source_side drain_side} [list lower $m2_lower_y bottom left right \
                                                   upper $m2_upper_y top right left] {
     set tracks [dict create]
     set k 0
     foreach net $m2_order {
-        dict set tracks $net [expr {$y - 6.49 + 1.18 * $k}]
+        dict set tracks $net [expr {$y - 6.475 + 1.85 * $k}]
         incr k
     }
     set sign [expr {$edge eq "top" ? 1 : -1}]
@@ -352,8 +331,7 @@ foreach {row y edge source_side drain_side} [list lower $m2_lower_y bottom left 
     set k 0
     foreach part [set m2_$row] {
         set name m2_${row}_$k
-        set model [expr {$part in $m2_lvt ? "nfet_01v8_lvt" : "nfet_01v8"}]
-        mos $name $model 15 2 [expr {$m2_x0 + 3 * $k}] $y
+        mos $name nfet_01v8 15 2 [expr {$m2_x0 + 3 * $k}] $y
         if {$part eq "dummy"} {
             dummy $name
             sd $name left [dict get $tracks S]
@@ -362,14 +340,7 @@ foreach {row y edge source_side drain_side} [list lower $m2_lower_y bottom left 
             lassign [dict get $m2_nets $part] source drain g
             sd $name $source_side [dict get $tracks $source]
             sd $name $drain_side [dict get $tracks $drain]
-            if {$g eq $drain} {
-                tie $name $edge $drain_side
-            } elseif {[dict exists $gate_tracks $g]} {
-                gate $name $edge [dict get $gate_tracks $g]
-            } else {
-                # H runs among the source/drain tracks; the stub crosses the channel.
-                gate $name $edge [dict get $tracks $g]
-            }
+            gate $name $edge [dict get $gate_tracks $g]
         }
         incr k
     }
@@ -388,7 +359,7 @@ foreach {row y edge source_side drain_side} [list lower $m2_lower_y bottom left 
 set tap_bottom [expr {$m2_lower_y - 7.5}]
 set tap_top [expr {$m2_upper_y + 7.5}]
 set m2_tap_left [expr {$m2_x0 - 2.39}]
-set m2_tap_right [expr {$m2_x0 + 24 + 1.79}]
+set m2_tap_right [expr {$m2_x0 + 21 + 1.79}]
 tap p $m2_tap_left $tap_bottom [expr {$m2_tap_left + 0.6}] $tap_top
 tap p $m2_tap_right $tap_bottom [expr {$m2_tap_right + 0.6}] $tap_top
 foreach row {lower upper} {
@@ -458,7 +429,7 @@ foreach row {lower upper} {
 # VERTICAL NETS IN THE ISOLATED WELL (metal3)
 set column [dict create]
 set x [expr {$iso_left + 7.4}]
-foreach net {GA DA DB DC GC S IOUTP IOUTN GB CA CB N7 H} {
+foreach net {GA DA DB DC GC S IOUTP IOUTN GB} {
     dict set column $net $x
     set x [expr {$x + 0.8}]
 }
@@ -500,16 +471,6 @@ foreach net {IOUTP IOUTN} index {5 6} {
     set x [dict get $column $net]
     pin $net $index m3 [expr {$x - 0.2}] [expr {$cell_height - 1.0}] [expr {$x + 0.2}] $cell_height
 }
-foreach net {CA CB N7} {
-    set landings [list [dict get $m2_tracks(lower) $net] [dict get $m2_tracks(upper) $net]]
-    column $net {*}$landings $landings
-}
-
-# H from MPH, below the well
-set h_x [dict get $column H]
-hwire m2 $h_route_y [expr {$h_x - 0.19}] [expr {$mph_drain + 0.16}] 0.32
-column H $h_route_y [dict get $m2_tracks(upper) H] \
-    [list $h_route_y [dict get $m2_tracks(lower) H] [dict get $m2_tracks(upper) H]]
 
 # INPUTS AND MIM CAPACITORS
 mim CXN $mim_x $cxn_y

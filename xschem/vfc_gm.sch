@@ -7,16 +7,6 @@ E {}
 T {2IS SOURCES} 860 -1180 0 0 0.4 0.4 {}
 T {IB SOURCE AND VB DIODE} 1380 -1180 0 0 0.4 0.4 {}
 T {TAIL REFERENCE} 2360 -1180 0 0 0.4 0.4 {}
-T {OUTPUT CASCODE BIAS} 2760 -1180 0 0 0.4 0.4 {}
-T {half a 2Is finger, 1.25 uA into S,
-taken up by the tail loop} 2850 -1005 0 0 0.2 0.2 {}
-T {lvt as M6A at a quarter of its current,
-so CA and CB sit 0.13 V below GB and GA
-and M6 stays saturated at 1.6 V} 2850 -925 0 0 0.2 0.2 {}
-T {half the density of M4A} 2850 -825 0 0 0.2 0.2 {}
-T {holds the M2A drain below GB whatever VDD,
-lvt to leave MPH 0.3 V at 1.6 V, body at S} 310 -850 0 1 0.2 0.2 {}
-T {matched to M6A} 1910 -835 0 0 0.2 0.2 {}
 T {CASCODES AND SPLITTERS} 60 -820 0 0 0.4 0.4 {}
 T {VGS COPY DIODES} 950 -800 0 0 0.4 0.4 {}
 T {TRIODE INPUT} 40 -600 0 0 0.4 0.4 {}
@@ -99,11 +89,9 @@ N 480 -860 480 -700 {lab=GA}
 N 1640 -860 1640 -730 {lab=GA}
 N 1760 -820 1760 -700 {lab=GB}
 N 600 -820 600 -730 {lab=GB}
-N 360 -880 360 -820 {lab=IOUTP}
-N 360 -760 360 -730 {lab=CA}
+N 360 -880 360 -730 {lab=IOUTP}
 N 100 -880 360 -880 {lab=IOUTP}
-N 1880 -880 1880 -820 {lab=IOUTN}
-N 1880 -760 1880 -730 {lab=CB}
+N 1880 -880 1880 -730 {lab=IOUTN}
 N 1880 -880 2280 -880 {lab=IOUTN}
 N 360 -670 360 -620 {lab=DA}
 N 600 -670 600 -620 {lab=DA}
@@ -216,24 +204,6 @@ N 480 -460 560 -460 {lab=S}
 N 560 -460 740 -460 {lab=S}
 N 740 -460 920 -460 {lab=S}
 N 920 -460 1050 -460 {lab=S}
-N 400 -790 420 -790 {lab=H}
-N 330 -790 360 -790 {lab=S}
-N 1820 -790 1840 -790 {lab=H}
-N 1880 -790 1910 -790 {lab=S}
-N 2400 -1100 2820 -1100 {lab=VDD}
-N 2820 -1100 2820 -1070 {lab=VDD}
-N 2820 -1040 2850 -1040 {lab=VDD}
-N 2820 -1010 2820 -990 {lab=H}
-N 2820 -990 2820 -980 {lab=H}
-N 2780 -990 2820 -990 {lab=H}
-N 2780 -990 2780 -950 {lab=H}
-N 2820 -950 2850 -950 {lab=S}
-N 2820 -920 2820 -900 {lab=N7}
-N 2820 -900 2820 -890 {lab=N7}
-N 2780 -900 2820 -900 {lab=N7}
-N 2780 -900 2780 -860 {lab=N7}
-N 2820 -860 2850 -860 {lab=S}
-N 2820 -830 2820 -800 {lab=S}
 C {iopin.sym} 0 -1100 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 -200 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 0 -540 0 0 {name=p3 lab=VINP}
@@ -522,56 +492,3 @@ C {lab_pin.sym} 2630 -280 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2560 -380 0 0 {name=l45 sig_type=std_logic lab=GC}
 C {lab_wire.sym} 2600 -330 3 0 {name=l46 sig_type=std_logic lab=R}
 C {lab_wire.sym} 2400 -700 3 0 {name=l47 sig_type=std_logic lab=TB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -790 0 1 {name=M6A
-W=15
-L=2
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -790 0 0 {name=M6B
-W=15
-L=2
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -1040 0 0 {name=MPH
-W=10
-L=6
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -950 0 0 {name=M8
-W=15
-L=2
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -860 0 0 {name=M7
-W=15
-L=2
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 420 -790 0 1 {name=l48 sig_type=std_logic lab=H}
-C {lab_pin.sym} 330 -790 0 0 {name=l49 sig_type=std_logic lab=S}
-C {lab_pin.sym} 1820 -790 0 0 {name=l50 sig_type=std_logic lab=H}
-C {lab_pin.sym} 1910 -790 0 1 {name=l51 sig_type=std_logic lab=S}
-C {lab_wire.sym} 360 -745 3 0 {name=l52 sig_type=std_logic lab=CA}
-C {lab_wire.sym} 1880 -745 3 0 {name=l53 sig_type=std_logic lab=CB}
-C {lab_pin.sym} 2780 -1040 0 0 {name=l54 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2850 -1040 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2850 -950 0 1 {name=l56 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2850 -860 0 1 {name=l57 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2820 -800 0 0 {name=l58 sig_type=std_logic lab=S}
-C {lab_wire.sym} 2820 -1000 3 0 {name=l59 sig_type=std_logic lab=H}
-C {lab_wire.sym} 2820 -905 3 0 {name=l60 sig_type=std_logic lab=N7}

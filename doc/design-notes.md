@@ -16,7 +16,7 @@ Failures met while building the first-cut converter, each with its cause and the
 - **Ringing of 15 to 80% after a replica step.** The output diodes (about 7 pF at 5 uA) give a second pole near 3 MHz. A smaller loop capacitor made the loop ring, and doubling the sense ratio for matching raised the loop gain. The adjustable tail device is now W=10 L=4 in strong inversion, the loop capacitor is 600 um2 of gate with a 10 um poly resistor in series for a lead zero. Overshoot is below 5% at every corner.
 - **Common-mode step settled in about 0.43 us, differential step in 150 ns (gm_step, first cut).** Three changes tried on the first cut did not close the row: a tail with L=4 (518 ns at tt), output diodes with 16 times less gate (193 ns differential, and the f0 mismatch budget broken) and the body of M2 to M4 moved to S (303 ns common-mode, 191 ns differential).
 - **Ringing after the tail was made independent of S.** With the fixes below the loop lost the damping that the tail's own conductance had given it, and gm_loop overshot by 8 / 0.3 / 18% at tt / ss_cold / ff_hot (MTV W=5) and 22 / 4 / 37% (MTV W=10). The stack's pole, near 1 MHz, now sat close to the crossover. MCC is now 1,600 um2 (W=80 L=20) with MTV W=5 L=4, which brings the overshoot to 0.2 / 1.1 / 0.5% and the crossover to 0.25 to 0.28 MHz with 71 to 73 degrees of phase margin (gm_loop_ac, schematic).
-- **Nonlinearity spread over mismatch samples (gm_dc, tt).** Over 30 samples on the extracted core the nonlinearity ran from 0.21 to 0.53 %FS, 18 of them above 0.3. We ran the samples again with the mismatch of one device group at a time, the others quieted by mult=1e12 in a copy of the netlist. A steady error of IP + IN costs little. The replica MPQ alone moved IP + IN by 0.54% sigma but the nonlinearity by only 0.006 %FS sigma. The cost comes from unequal IP and IN weights in the sense, because the loop then holds a weighted sum and IP + IN follows the input (0.5% across the range in the worst sample, 0.29 %FS). MSP and MSN alone gave 0.020 %FS sigma, MDP and MDN 0.013, MNS and MNS2 0.005. MSP and MSN are now W=60 L=16, four times the area at the same W/L, and the 30 samples run from 0.21 to 0.51 %FS with 14 above 0.3. The longer L weakens the sense slightly, so IP + IN is 0.4% higher at tt and 0.7% higher at ff_hot.
+- **Nonlinearity spread over mismatch samples (gm_dc, tt, before the output cascodes M6A and M6B).** Over 30 samples on the extracted core the nonlinearity ran from 0.21 to 0.53 %FS, 18 of them above 0.3. We ran the samples again with the mismatch of one device group at a time, the others quieted by mult=1e12 in a copy of the netlist. A steady error of IP + IN costs little. The replica MPQ alone moved IP + IN by 0.54% sigma but the nonlinearity by only 0.006 %FS sigma. The cost comes from unequal IP and IN weights in the sense, because the loop then holds a weighted sum and IP + IN follows the input (0.5% across the range in the worst sample, 0.29 %FS). MSP and MSN alone gave 0.020 %FS sigma, MDP and MDN 0.013, MNS and MNS2 0.005. MSP and MSN are now W=60 L=16, four times the area at the same W/L, and the 30 samples run from 0.21 to 0.51 %FS with 14 above 0.3. The longer L weakens the sense slightly, so IP + IN is 0.4% higher at tt and 0.7% higher at ff_hot.
 - **Phase margin lost to the larger sense.** The new MSP and MSN add 720 um2 of gate to each output diode and lower its pole. The phase margin fell from 70 / 72 / 69 to 61 / 66 / 59 degrees at tt / ss_cold / ff_hot, and gm_loop overshot by 7.4% at ff_hot. RZ is now L=20, which moves the lead zero down with the pole, and the loop is back at 70 / 75 / 67 degrees with 0.2 / 1.0 / 1.6% overshoot. MCC still empties within 1 us when EN falls.
 - **NS mirror at four times the area.** MNS and MNS2 at W=20 L=20 (tried with RZ at L=10) add 600 um2 of gate at NS. The phase margin fell to 55 / 61 / 52 degrees and gm_loop overshot by 13.9% at ff_hot, for 0.001 %FS less sigma from vfc_relax. They stay W=10 L=10. MPQ with four fingers at L=12 (960 um2) was tried in a copy of the netlist and not kept either. Its ratio to the core's L=6 units lowered IP + IN by 3.2% and raised the nominal nonlinearity to 0.26 %FS.
 - **Spread left in the core.** With no mismatch in vfc_relax at all, the 30 samples still run from 0.20 to 0.45 %FS with 12 above 0.3. The splitters M3A and M3B alone give 0.21 to 0.47 %FS (14 above) and the cascodes M2A and M2B 0.22 to 0.37 %FS (8 above). Every other group stays below 0.3, so the per-sample row cannot be met from the replica.
