@@ -44,27 +44,54 @@ The tail loop on the extracted core (gm_loop_ac, CI run) crosses at 0.28 / 0.24 
 
 Halving M2 to M4 cost offset: 4.96 mV over the 30 CI samples and 4.35 mV over 100 on the extracted core, against 5 mV. A larger M2 to M4 would win it back only with a slower differential step.
 
-## Supply drift of Gm (output cascodes)
+## Power-down
 
-- **Gm moved 21 %/V of supply (gm_dc, tt, 1.6 and 1.95 V).** M2A and M3A share gate and source, but the drain of M2A was IOUTP, one lvt diode below VDD (about 1.35 V at 1.8 V), while the drain of M3A is GB (about 0.8 V). Their output resistance split the current of M1A unequally, and the split followed VDD. Gm read 20.30 and 21.88 uA/V, and DA - DC 1.7 and 4.9 mV. The cascodes M6A and M6B now sit between CA and IOUTP and between CB and IOUTN. Their gate H is fed by MPH through the diodes M8 and M7 into S, so CA and CB follow the floating stack instead of VDD.
-- **First cut of the cascodes out of saturation at ss_cold (gm_dc and gm_step, schematic).** With M6 to M8 in nfet_01v8 at equal current density, CA sat 50 mV below GB (0.75 V at ss_cold) and H at 1.48 V. At 1.6 V and 0 C, IOUTP falls to 0.81 V at full scale, which left M6 only 10 mV above Vdsat, and MPH was 26 mV into triode. The differential step took 133 ns at ss_cold. GB is itself 0.8 V there, so CA cannot reach GB at that corner. CA is now set 0.12 to 0.14 V below GB at every corner by running M8 at a quarter of the current of M6, and M6 and M8 are nfet_01v8_lvt, which brings H down to 1.29 V. At ss_cold M6 keeps 75 mV above Vdsat at +-200 mV, and MPH keeps 166 mV.
-- **A lower CA costs tail margin and settling time.** With CA below GB, M2A takes less than half of the current of M1A. M1 then carries more current, and S falls by about 10 mV for each 100 mV that CA is lowered. The positive feedback of the splitters also cancels more of the M4 conductance at GA and GB, which slows the differential step. With CA 0.16 V below GB the tail margin at ss_cold was 76 mV, against 93 mV before the cascodes. Even the first cut, with CA only 50 mV below GB, settled in 95 ns against 78 ns at tt on the schematic, because in the old split M4 carried more current than M3.
-- **A tenth finger in the M2 rows broke LU.2.1 (Magic DRC).** With ten fingers a row, the middle fingers lay more than 15 um from the p-well ties at the row ends. M6A, M6B, M7 and M8 are therefore single W=15 fingers. The rows grew to nine fingers each and gave up two of their four dummies, so M2 to M4 still have fingers of the same size on both sides. MPH sits in the gap of the PMOS cascode row above the second TB unit.
+- **k_drift read K 4% high at 1.6 V (first bench).** The first version measured -200 mV from 2.4 us after EN, before the tail loop had settled from the start, and read 3.82 MHz/V at 1.6 V and tt where the converter bench at a fixed 1.6 V gives 3.65. Each level is now measured from 2 us after its input step and the first from 5 us after EN, and the bench agrees with vfc at both supplies within 0.1%.
 
-Results on the extracted core, before and with the cascodes:
+## Offset budget
 
-| Figure | Corner | Before | With cascodes |
+benches/offset_budget.py runs gm_offset once with every device's mismatch and once for each device group alone, the other groups quieted by mult=1e12 (the kit's Vth mismatch scales with 1/sqrt(l w mult), and mult is used nowhere else, so each device keeps its own draw). Over 30 samples at tt on the extracted core (`signoff sim signoff/vfc.toml offset_budget --corner tt --samples 30`, a 2 mV sweep step):
+
+| Source | Devices | Hand budget (mV) | Measured sigma (mV) |
 |---|---|---|---|
-| Gm at 1.6 and 1.95 V (uA/V) | tt | 20.30, 21.88 | 19.50, 19.87 |
-| Gm drift over 1.6 to 1.95 V (%/V) | tt | 21 | 5.3 |
-| DA - DC at 1.6 and 1.95 V (mV) | tt | 1.7, 4.9 | -0.99, -0.54 |
-| Nonlinearity (%FS) | tt, ss_cold, ff_hot | 0.222, 0.212, 0.206 | 0.145, 0.168, 0.110 |
-| Differential step settling (ns) | tt, ss_cold, ff_hot | 95, 109, 86 | 113, 122, 110 |
-| Tail margin (mV) | ss_cold | 93, worst of 20 samples 70 | 78, worst of 20 samples 70 |
-| Offset sigma over 30 samples (mV) | tt | 4.96 | 4.96 |
-| Converter sensitivity K (MHz/V) | tt, ss_cold, ff_hot | 3.94, 3.46, 4.30 | 3.66, 3.39, 3.83 |
+| M1A/M1B | nfet_01v8_lvt, 36 um2 each | 1.5 | 1.42 |
+| M3 and M4 into Vds1 | nfet_01v8, 60 um2 each | 2.0 | 0.90 (M3), 1.80 (M4), 2.01 together |
+| 2Is sources | pfet_01v8_lvt, 480 um2 each | 1.7 | 1.93 |
+| M2/M3 split | M2A/M2B | 1.8 | 1.50 |
+| Source cascodes | | | 0.08 |
+| M1C, M5, the tail, vfc_bias, vfc_relax | | | below 0.01 each |
+| Root sum of squares | | 3.5 | 3.47 |
+| All devices together | | | 3.34 |
 
-IP + IN itself rises 1.2% over the supply range (9.87 to 9.99 uA), which accounts for about 3.5 %/V of the drift that is left. The common-mode step settles in 13 / 15 / 12 ns. MPH adds 1.27 uA to the supply current at tt. The isolated well is now 1,578 um2, and Magic extracts 1.75 pF of wiring and well capacitance in the core.
+M1C, M5 and the tail move both sides alike, so they give no offset. No term stands out, so no single device pays for its area. The sources' term halves with the VBP devices at L=12 (paired schematic runs gave 4.44 against 3.89 mV over the same 30 seeds), but the W=20 units then need 13 um in place of 7 um a unit and the row of 14 units grows from 98 to 182 um, past its 0.011 mm2 target. It was not drawn.
+
+The estimates of one circuit move with the draw by more than the 1/sqrt(2N) of a Gaussian. The present core gives 3.41 mV over samples 1 to 100 and 4.98 mV over 40 samples of `--seed 7`, and the core before power-down gave 4.35 mV over samples 1 to 100 and 3.63 mV over `--seed 7`. A sample at -19.6 mV (output cascode attempt, sample 78) was checked by its DC curve, which is linear, so the tails are real mismatch and not a state change. The devices added to vfc_bias sit ahead of vfc_gm in the testbench, so every sample drew new values for the core, which is why the figure fell from 4.35 to 3.41 mV without a change to the core.
+
+- **Every group read the whole offset (first offset budget run).** The kit's corner file includes all.spice by a relative path, and ngspice found the group netlist of that name in the run folder first, so the quieted netlist was replaced by the full one. The group netlists are now named group_NAME.spice.
+
+## Gain against supply (sensitivity_supply_drift)
+
+K moved about 20 %/V of supply in the first cut. Three repairs were tried, and the row stays open with the first of them built. Figures are from k_drift (K at 1.6 and 1.95 V in one transient, each corner's process and temperature) and gm_dc at tt with `--at vdd=1.6,1.95`, on the extracted core.
+
+- **VBP branch cascoded (kept).** MN1 had its drain one PMOS diode below VDD, so the VBP current, and with it the 2Is sources and the replica, followed VDD. MN1 now sits under the lvt cascode MN1C, whose gate is the IREF pin, so the branch needs no other line to start. K drift 16.8 / 17.5 / 14.6 %/V at tt / ss_cold / ff_hot. IP + IN now moves -1.0 %/V (9.978 and 9.943 uA at 1.6 and 1.95 V, tt), while Gm still moves 18 %/V (20.34 and 21.63 uA/V) with DA - DC at 1.42 and 4.62 mV. What is left is the split of M1A's current between M2A and M3A, whose drains sat at IOUTP and at GB.
+- **Output cascodes M6A and M6B (met the row, not kept).** M6A and M6B (nfet_01v8_lvt W=15 L=2, body at S) stood between CA and IOUTP and between CB and IOUTN. Their gate H came from MPH (W=10 L=6 at VBP, 1.25 uA) through the diodes M8 and M7 into S, so CA and CB followed the floating stack instead of VDD. The core was drawn with them (rows of nine W=15 fingers beside M2 to M4, MPH in the gap of the cascode row) and passed DRC, LVS and the extracted nonlinearity row. K drift fell to 0.70 / 1.66 / 0.44 %/V and the nonlinearity to 0.145 / 0.168 / 0.110 %FS, with DA - DC at -0.99 and -0.54 mV at 1.6 and 1.95 V. The offset rose instead. Over the 30 CI samples it read 5.13 mV against the specification's 5 mV (5.76 mV over 100), and the offset budget by device group showed M4 at 3.35 mV and the 2Is sources at 2.66 mV, against 1.76 and 1.88 without the cascodes. With the split exact, M3 carries as much current as M2, and the cross-coupled pair cancels more of M4's conductance at GA and GB, so a mismatch of M4 or of a source current moves Vds1 further. The old split, with M2 at the higher drain voltage, had hidden this gain.
+- **Output cascodes with a skewed split (not kept).** Narrowing M3A and M3B to W=28 (schematic, same 30 seeds) brought the offset from 5.97 to 4.68 mV and left Gm's drift near 2.5 %/V. Over 16 ss_cold samples gm_step then took up to 355 ns, because a differential step now moves IP + IN and the slow tail loop corrects it. W=27 took 295 ns even without mismatch. Raising CA towards GB (MPH W=20 and 40) gave 5.68 and 5.39 mV, and CA cannot reach GB at ss_cold, where IOUTP falls to 0.81 V at full scale.
+
+Notes met while drawing the cascodes, kept for the next attempt:
+
+- With M6 to M8 in nfet_01v8 at equal current density, CA sat 50 mV below GB and H at 1.48 V. At ss_cold this left M6 only 10 mV above Vdsat at full scale and MPH 26 mV into triode. M8 at a quarter of M6's current density and lvt M6 and M8 set CA 0.12 to 0.14 V below GB at every corner.
+- A lower CA costs tail margin (S falls about 10 mV for each 100 mV) and settling time (113 / 122 / 110 ns on the extracted core, against 95 / 109 / 86).
+- A tenth finger in the M2 rows broke LU.2.1 in Magic's DRC, because the middle fingers lay more than 15 um from the p-well ties at the row ends.
+
+## Nonlinearity over mismatch (gm_nonlinearity_mismatch)
+
+The row holds gm_dc to 0.3 %FS in each of 30 samples at tt on the extracted core. It stays open after three attempts. The kept design runs from 0.206 to 0.506 %FS with 14 samples above 0.3 (`signoff sim signoff/vfc.toml gm_dc --corner tt --samples 30`), against 0.208 to 0.529 with 18 above before.
+
+- **A better-matched replica (kept).** The group runs under "Tail loop" show that a steady error of IP + IN costs little and that the sense's unequal IP and IN weights cost more. MSP and MSN went to four times the area, which took the worst sample from 0.529 to 0.506 %FS.
+- **Output cascodes (not kept).** With the split of M2 and M3 made exact, the systematic DA - DC fell from 3.5 to -0.7 mV and the 30 samples ran from 0.112 to 0.531 %FS with 5 above 0.3. Over those samples the nonlinearity rises with DA - DC at zero input (0.11 %FS near -3 mV, 0.53 near +1.2 mV), and IP + IN hardly matters. The cascodes were taken out for the offset (see "Gain against supply").
+- **CA lowered and M2 to M4 enlarged (schematic, not kept).** With the cascodes and the new replica, MPH at W=3 in place of 10 lowered CA and the nominal DA - DC to about -1.3 mV, and the worst of 30 samples fell from 0.364 to 0.325 %FS (4 and 1 above 0.3), while the worst ss_cold tail margin of 20 samples fell from 66 to 56 mV. M2 to M4 at twice the width, with the cascodes but before the new replica, gave 0.337 %FS (4 above, against 0.383 and 7) and a differential step of 145 ns at ss_cold, against 140.
+
+What is left comes from the M2/M3 split itself. Halving its spread needs four times the area of M2 to M4, and the gate load on GA then breaks the settling row, unless the split is made insensitive in another way (an in-core error amplifier on DA, DB and DC would act on IP + IN, which is not where the spread is).
 
 ## Relaxation core
 
