@@ -27,31 +27,31 @@ Findings of the plan
      - serious
      - A slow common-mode loop sets the tail so that IP + IN equals a 2Is replica. The fixed tail runs at low current density for a small Vdsat.
      - gm_dc prints S, Vds1, the tail's Vds - Vdsat and Gm at every corner; rows gm_tail_margin and gm_tail_margin_mismatch (20 ss_cold samples).
-     - Met. S 0.162 / 0.213 / 0.261 V and tail margin 93 / 137 / 174 mV at ss_cold / tt / ff_hot; worst of 20 ss_cold samples 70 mV. The tail reference now holds its Vds at S (DR12).
+     - Met. S 0.162 / 0.213 / 0.261 V and tail margin 92 / 135 / 172 mV at ss_cold / tt / ff_hot; worst of 20 ss_cold samples 74 mV. The tail reference now holds its Vds at S (DR12).
    * - DR3
      - The offset budget used too good a matching coefficient; the plan's sizes gave 5.8 mV.
      - serious
      - 2Is sources pfet_01v8_lvt at 480 um2 behind cascodes, M1 at 36 um2. M2 to M4 were 120 um2 in nfet_01v8 and are now 60 um2 (DR11).
      - gm_offset, 30 samples at tt (row gm_offset_sigma); 100 samples with ``make mismatch``.
-     - Met on the extracted core: 4.96 mV over the 30 CI samples, 4.35 mV over 100 samples (4.05 mV on the schematic). The margin is thin, because the smaller M2 to M4 bought the settling of DR11.
+     - Met on the extracted core: 3.34 mV over the 30 CI samples and 3.41 mV over 100 samples. Before power-down the same core gave 4.96 and 4.35 mV with other draws (R3.3).
    * - DR4
      - About 1.7 pF on GA makes a 25 ns differential time constant, against the old 50 ns settling limit.
      - serious
      - The stability row asks for 1% within 140 ns and also covers the tail loop with a common-mode step.
      - gm_step at every corner (row gm_stability).
-     - Met on the extracted core: 86 to 109 ns, set by the differential step (DR11).
+     - Met on the extracted core: 83 to 103 ns, set by the differential step (DR11).
    * - DR5
      - C sized without the delay put f0 and K off centre.
      - moderate
      - C Vth = I0 (1 - 2 td f0) / (2 f0); C and I0 are set from the tt run.
      - vfc bench at tt, f0 within 3% of 2.05 MHz.
-     - f0 1.981 MHz at tt (3.4% low), K 3.94 MHz/V. The slower comparator of S4 took 1.5% off f0.
+     - f0 1.975 MHz at tt (3.7% low), K 3.92 MHz/V. The slower comparator of S4 took 1.5% off f0.
    * - DR6
      - Small IP/IN mirrors in the relax core widen the f0 spread.
      - moderate
      - Output diodes and copies are pfet_01v8_lvt W=60 L=8 (480 um2).
      - startup bench, 20 samples at ss_cold (row f0_mismatch).
-     - Met: 1.72 to 1.87 MHz over the 20 CI samples, 1.69 to 1.88 MHz over 100 (``make mismatch``).
+     - Met: 1.67 to 1.87 MHz over the 20 CI samples, 1.69 to 1.88 MHz over 100 before power-down (``make mismatch``).
    * - DR7
      - A 3.4 us level at ss_cold left no clean period at -200 mV, and the measure failed.
      - moderate
@@ -63,7 +63,7 @@ Findings of the plan
      - moderate
      - VBP and VBPC branches at 10 uA.
      - startup bench, which prints the VBP settling time (row startup_mismatch).
-     - Met: 1.32 to 1.42 us over the 20 CI samples at ss_cold, 1.32 to 1.43 us over 100 (``make mismatch``).
+     - Met: 1.39 to 1.51 us over the 20 CI samples at ss_cold (the bias now starts with EN), 1.32 to 1.43 us over 100 before power-down (``make mismatch``).
    * - DR9
      - The model had no limits at the input extremes.
      - moderate
@@ -81,7 +81,7 @@ Findings of the plan
      - moderate
      - A bench that disturbs the loop directly: a 10% step of the 2Is replica current, with the overshoot of IP + IN held to 10% at every corner.
      - gm_loop at every corner (project row tail_loop_overshoot).
-     - Met: overshoot 0.11 / 1.09 / 1.41% at tt / ss_cold / ff_hot on the extracted core. The first loop rang by 15 to 80%, and again by up to 37% once the tail stopped moving with S (DR12), which led to the present compensation.
+     - Met: overshoot 0.20 / 1.05 / 1.63% at tt / ss_cold / ff_hot on the extracted core. The first loop rang by 15 to 80%, and again by up to 37% once the tail stopped moving with S (DR12), which led to the present compensation.
 
 Findings of the plans for the corners, the drawn core, the model and the counter
 -------------------------------------------------------------------------------
@@ -119,7 +119,7 @@ Findings of the plans for the corners, the drawn core, the model and the counter
      - moderate
      - I0 measured at the capacitor node, the charge path's gain as a parameter, C taken at VC1 with its loads.
      - The model bench (row model_agreement), which prints each parameter.
-     - Met. At tt the block runs give Gm = 21.18 uA/V, I0 = 10.21 uA (at the capacitor node, C1 charging with the node held at 0.45 V), charge path gain 0.984, C = 2.745 pF at VC1 with its loads, Vth = 0.914 V and td = 6.92 ns. The equation then gives K = GAIN Gm f0 (1 - 2 td f0) / I0 = 3.93 MHz/V against 3.94 from the transistors, and f = 1.183 / 1.978 / 2.756 MHz at -200 / 0 / +200 mV against 1.183 / 1.981 / 2.759 MHz from the converter bench vfc. The worst error is 0.16 / 0.09 / 0.12% at tt / ss_cold / ff_hot.
+     - Met. At tt the block runs give Gm = 21.06 uA/V, I0 = 10.20 uA (at the capacitor node, C1 charging with the node held at 0.45 V), charge path gain 0.985, C = 2.745 pF at VC1 with its loads, Vth = 0.914 V and td = 6.92 ns. The equation then gives K = GAIN Gm f0 (1 - 2 td f0) / I0 = 3.90 MHz/V against 3.92 from the transistors, and f = 1.187 / 1.978 / 2.751 MHz at -200 / 0 / +200 mV against 1.186 / 1.975 / 2.754 MHz from the converter bench vfc. The worst error is 0.15 / 0.08 / 0.48% at tt / ss_cold / ff_hot.
    * - DR15
      - Icarus has no metastability, so a skipped synchroniser stage or a window one cycle long is invisible to the model cases of the counter bench.
      - moderate
@@ -139,10 +139,104 @@ Findings of the plans for the corners, the drawn core, the model and the counter
      - The CI run's wall time, printed by .ci/run.
      - A clean clone with the model bench, the counter testbench and the flow ran .ci/run in 294 s of wall time on 8 cores. The model bench takes about 45 s a corner and the flow about 70 s.
 
+Findings of the third review: power-down, margins and the later milestones
+---------------------------------------------------------------------------
+
+R3.1 to R3.5 came from runs of the first three milestones on a clean clone, outside CI. DR18 to DR25 came from reading the plans for power-down, the slow-sensor range and the drawn converter against the as-built netlists. DR19 to DR21, DR23 and DR24 belong to the slow-sensor range and its model and counter, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 18 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R3.1
+     - ``make sim`` on a fresh clone exits 2, because the converter benches simulate the drawn core and the sim target did not build it.
+     - serious
+     - ``make sim`` builds the layout first, and .ci/run runs ``make sim`` on its clean checkout before ``make test``.
+     - .ci/run.
+     - Met in the CI run.
+   * - R3.2
+     - With EN low the converter still drew 95.7 / 93.9 / 98.3 uA at tt / ss_cold / ff_hot.
+     - serious
+     - Power-down: vfc_bias pulls VBN and VBNC to VSS and VBP and VBPC to VDD while EN is low, vfc_relax pulls VCM to VSS, and FOUT and both capacitors stay low as before.
+     - standby (rows standby_current and standby_current_tt), wake, wake_f0, restart.
+     - Met: 0.027 / 0.016 / 0.705 uA at tt / ss_cold / ff_hot. Wake 1.36 to 1.49 us and f0 1.67 to 1.88 MHz over 20 ss_cold samples. Restart error 0.46 / 0.27 / 0.25%.
+   * - R3.3
+     - The offset row stood on a 1% margin (4.96 mV over the 30 CI samples).
+     - moderate
+     - Find the offset by device group and aim at 4.0 mV over 100 samples.
+     - ``make mismatch`` (gm_offset over 100 samples and offset_budget over 30), recorded below.
+     - 3.41 mV over 100 samples and 3.34 mV over the 30 CI samples. This figure was not won by a change of the core: the devices added to vfc_bias ahead of vfc_gm in the netlist gave every sample new draws, and the same core gave 4.35 mV over 100 samples before. The measured budget (design notes, "Offset budget") agrees with the hand budget within 0.3 mV a term, 3.47 mV root sum against 3.5.
+   * - R3.4
+     - The nonlinearity row fails per sample: 0.222 to 0.620 %FS over 30 tt samples.
+     - serious
+     - Row gm_nonlinearity_mismatch, with the levers of DR22.
+     - gm_dc over 30 tt samples in CI.
+     - Not met after three attempts: 0.206 to 0.506 %FS, 14 of 30 above 0.3, listed in signoff/pending. The spread comes from the M2/M3 split (design notes, "Nonlinearity over mismatch").
+   * - R3.5
+     - K moved about 20 %/V of supply, through the M2/M3 split and the uncascoded VBP branch.
+     - serious
+     - The VBP branch is cascoded. Output cascodes were built and drawn, met the row, and were taken out because the offset over the CI samples rose to 5.13 mV.
+     - k_drift at every corner (row sensitivity_supply_drift).
+     - Not met after three attempts: 16.8 / 17.5 / 14.6 %/V at tt / ss_cold / ff_hot, listed in signoff/pending (design notes, "Gain against supply").
+   * - DR18
+     - VCM floated in power-down on MCC, so MTV would wake fully on before the 2Is sources.
+     - serious
+     - MPD pulls VCM to VSS while EN is low (W=0.42 L=1, MCC empty within 1 us).
+     - wake_no_latch_p and wake_no_latch_n (20 ss_cold samples each), and wake_vcm once with VCM forced to each rail.
+     - Met: starved device at 29.7 mV or more over the 20 samples. With VCM forced to 0 and to 1.6 V at the start of power-down (``signoff sim signoff/vfc.toml wake_vcm --corner ss_cold --at vcm_start=0,1.6``) VCM is below 0.1 uV when EN rises, and the converter wakes in 1.447 and 1.437 us with f0 1.772 and 1.774 MHz.
+   * - DR19
+     - Quarter-area units double the slow range's offset.
+     - serious
+     - A second NMOS set for the slow range.
+     - gm_offset_slow.
+     - Not built (slow-sensor range).
+   * - DR20
+     - The drawn arrays cannot be quartered in common centroid.
+     - serious
+     - The slow set is its own small array.
+     - LVS, gm_step in both ranges.
+     - Not built (slow-sensor range).
+   * - DR21
+     - Switching RANGE live crosses the second state's region.
+     - serious
+     - RANGE taken in only while EN is low.
+     - range_switch, wake_slow_no_latch_p and _n.
+     - Not built (slow-sensor range).
+   * - DR22
+     - An in-core error amplifier with 45 um2 input devices misses the mismatch row.
+     - serious
+     - 200 um2 input devices, or a better-matched replica.
+     - gm_dc over 30 tt samples.
+     - The replica was enlarged instead (MSP and MSN at four times the area). Group runs showed that IP + IN is not where the spread is, so the amplifier was not built. See R3.4.
+   * - DR23
+     - A 64,000-cycle window wraps in the 14-bit cycle counter.
+     - moderate
+     - A 16-bit cycle counter.
+     - Exact counter cases.
+     - Not built (slow range in the counter).
+   * - DR24
+     - The model restarts at once after EN, the transistors do not.
+     - moderate
+     - A wake delay in the model.
+     - Model bench and a counter case.
+     - Not built (slow range in the model). The wake figures above are the transistors' own.
+   * - DR25
+     - Switching VBN to VSS would starve the IREF diode through RF.
+     - moderate
+     - MSW opens between RF and VBN, so MNR keeps IREF.
+     - standby, which prints the IREF pin's voltage.
+     - Met: the pin sits at 0.756 / 0.783 / 0.724 V at tt / ss_cold / ff_hot in power-down.
+
 Crossings
 ---------
 
-Run once with ``make crossings`` (``signoff run crossings/crossings.toml``), vfc_gm extracted and the other blocks from their schematics. Each cell is the bench figure at that crossing; every one meets the specification's limit.
+Run once with ``make crossings`` (``signoff run crossings/crossings.toml``) before power-down, vfc_gm extracted and the other blocks from their schematics. Each cell is the bench figure at that crossing; every one meets the specification's limit.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +323,7 @@ Findings of simulation
      - serious
      - vfc_relax sinks a limited 1 uA from VCM while IP or IN is below about 0.6 uA. The lower tail cannot carry the latched state.
      - startup_p and startup_n (rows no_latch_p, no_latch_n and their 20-sample ss_cold rows). Outside CI, 100 samples at each locked corner and polarity were run once with ``signoff sim ... --samples 100``.
-     - Met: at least 29 mV across the starved device in CI; at least 26.7 mV over the 600 samples outside CI, with no sample latched.
+     - Met: at least 29.7 mV across the starved device in CI; at least 26.7 mV over the 600 samples outside CI, with no sample latched.
    * - S2
      - The SR latch could be left mid-rail: by runt comparator pulses when the discharge followed a latch output that had not regenerated, and by S and R released together at power-up.
      - serious
@@ -252,7 +346,7 @@ Findings of simulation
 Mismatch runs
 -------------
 
-Run once with ``make mismatch``, vfc_gm extracted and the other blocks from their schematics, fixed seeds 1 to N of ``signoff sim``.
+Run with ``make mismatch`` on the converter before power-down, vfc_gm extracted and the other blocks from their schematics, fixed seeds 1 to N of ``signoff sim``. The present converter was run with the same commands for gm_offset (100 samples), offset_budget (30) and gm_dc (30, the CI row); its figures follow the first table. startup over 100 samples was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -293,4 +387,32 @@ Run once with ``make mismatch``, vfc_gm extracted and the other blocks from thei
      - 1.58 to 5.82
      - 0.99
 
-The nonlinearity over 30 samples misses the 0.3 %FS aim set for the tail loop (0.46 on the first cut's schematic, 0.47 on this schematic, 0.62 on the extracted core, with other draws). DA - DC spreads by 1.0 mV, from the replica loop's sense (IP + IN spreads by 2.4%) and from M2 to M4, whose area was halved for DR11. The aim is listed in signoff/pending as a recorded figure; the specification's row is met at every corner and crossing.
+The nonlinearity over 30 samples misses the 0.3 %FS aim set for the tail loop (0.46 on the first cut's schematic, 0.47 on this schematic, 0.62 on the extracted core, with other draws). DA - DC spreads by 1.0 mV, from the replica loop's sense (IP + IN spreads by 2.4%) and from M2 to M4, whose area was halved for DR11. That aim is now the CI row gm_nonlinearity_mismatch, which stays in signoff/pending (R3.4). The specification's row is met at every corner and crossing.
+
+Present converter (power-down, cascoded VBP branch, enlarged tail-loop sense):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Figure
+     - Worst
+     - Range
+     - Sigma
+   * - ``signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100``
+     - Input offset (mV), sigma at most 5
+     - -9.90
+     - -9.90 to 8.33
+     - 3.41
+   * - ``signoff sim signoff/vfc.toml offset_budget --corner tt --samples 30``
+     - Input offset by device group (mV)
+     -
+     - M1A/B 1.42, M2 1.50, M3 0.90, M4 1.80, 2Is sources 1.93, all 3.34
+     -
+   * - ``signoff sim signoff/vfc.toml gm_dc --corner tt --samples 30`` (CI row gm_nonlinearity_mismatch)
+     - Nonlinearity (%FS)
+     - 0.506
+     - 0.206 to 0.506 (14 above 0.3)
+     - 0.080
+
+The offset fell from 4.35 to 3.41 mV over 100 samples with no change to vfc_gm. The devices added to vfc_bias come ahead of the core in the testbench, so every sample drew new values for it, and the sigma of this circuit moves with the draw by more than its nominal 7% (design notes, "Offset budget").

@@ -1,6 +1,6 @@
 # VFC: voltage-to-frequency converter hard IP on SKY130
 
-The converter turns a differential sensor voltage (+-200 mV at 0.9 V common mode) into a pulse rate of about 2 MHz with 4 MHz/V, from 1.6 to 1.95 V and 0 to 70 C, with no trim. A triode-region transconductor with Vgs compensation converts the input into a current, a two-capacitor relaxation core integrates it against a reference threshold, and an SR latch alternates the capacitors. The transconductor core vfc_gm is drawn in Magic and simulated from its extracted layout; the other blocks are simulated from their schematics. A real-number SystemVerilog model of the converter serves chip simulation, and a gated counter turns FOUT into a 12-bit code over 1 ms. doc/datasheet.md lists every figure with its source.
+The converter turns a differential sensor voltage (+-200 mV at 0.9 V common mode) into a pulse rate of about 2 MHz with 4 MHz/V, from 1.6 to 1.95 V and 0 to 70 C, with no trim. A triode-region transconductor with Vgs compensation converts the input into a current, a two-capacitor relaxation core integrates it against a reference threshold, and an SR latch alternates the capacitors. The transconductor core vfc_gm is drawn in Magic and simulated from its extracted layout; the other blocks are simulated from their schematics. EN low powers the converter down to below 1 uA between readings. A real-number SystemVerilog model of the converter serves chip simulation, and a gated counter turns FOUT into a 12-bit code over 1 ms. doc/datasheet.md lists every figure with its source.
 
 ```
 VINP,VINN --> vfc_gm --IOUTP,IOUTN--> vfc_relax --VC1--> vfc_comp(1) --S--> vfc_latch --> FOUT
@@ -16,20 +16,27 @@ From the run that `make test` makes (`signoff run` on signoff/vfc.toml and signo
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Zero-input frequency (vfc) | 1.5 to 2.5 MHz | 1.981 | 1.772 | 2.185 | extracted core, schematic rest | met |
-| Sensitivity (vfc) | 3.0 to 5.0 MHz/V | 3.94 | 3.46 | 4.30 | extracted core, schematic rest | met |
-| Function, deviation from the endpoint line (vfc) | at most 2 %FS | 0.65 | 0.68 | 0.73 | extracted core, schematic rest | met |
-| Supply current, bench reference excluded (vfc) | at most 120 uA | 98.6 | | | extracted core, schematic rest | met |
-| Transconductor nonlinearity (gm_dc) | at most 0.3 %FS | 0.222 | 0.212 | 0.206 | extracted core | met |
-| Transconductor offset sigma, 30 samples (gm_offset) | at most 5 mV | 4.96 | | | extracted core | met |
-| Settling to 1% after a differential and a common-mode step (gm_step) | at most 140 ns | 95 | 109 | 86 | extracted core | met |
-| Start-up, each of 20 samples (startup) | at most 5 us | | 1.32 to 1.42 | | extracted core, schematic rest | met |
-| Zero-input frequency after start-up, each of 20 samples (startup) | 1.5 to 2.5 MHz | | 1.72 to 1.87 | | extracted core, schematic rest | met |
-| Tail Vds - Vdsat (gm_dc), project row | at least 50 mV | 137 | 93; 70 worst of 20 samples | 174 | extracted core | met |
-| Tail loop overshoot after a 10% replica step (gm_loop), project row | at most 10% | 0.1 | 1.1 | 1.4 | extracted core | met |
-| Tail loop phase margin (gm_loop_ac), project row | at least 45 degrees | 70 | 72 | 69 | extracted core | met |
-| Starved input device's Vds after full-scale start-up (startup_p, startup_n), project rows | at least 5 mV | 42 | 33; 28 worst of 20 samples | 53 | extracted core, schematic rest | met |
-| Model against transistors at -200, 0 and +200 mV (model) | at most 3% | 0.16 | 0.09 | 0.12 | model from block runs at the corner, extracted core, schematic rest | met |
+| Zero-input frequency (vfc) | 1.5 to 2.5 MHz | 1.975 | 1.771 | 2.191 | extracted core, schematic rest | met |
+| Sensitivity (vfc) | 3.0 to 5.0 MHz/V | 3.92 | 3.50 | 4.20 | extracted core, schematic rest | met |
+| Function, deviation from the endpoint line (vfc) | at most 2 %FS | 0.48 | 0.46 | 1.68 | extracted core, schematic rest | met |
+| Supply current, bench reference excluded (vfc) | at most 120 uA | 98.9 | | | extracted core, schematic rest | met |
+| Transconductor nonlinearity (gm_dc) | at most 0.3 %FS | 0.216 | 0.209 | 0.197 | extracted core | met |
+| Transconductor offset sigma, 30 samples (gm_offset) | at most 5 mV | 3.34 | | | extracted core | met |
+| Settling to 1% after a differential and a common-mode step (gm_step) | at most 140 ns | 91 | 103 | 83 | extracted core | met |
+| Start-up, each of 20 samples (startup) | at most 5 us | | 1.39 to 1.51 | | extracted core, schematic rest | met |
+| Zero-input frequency after start-up, each of 20 samples (startup) | 1.5 to 2.5 MHz | | 1.67 to 1.87 | | extracted core, schematic rest | met |
+| Supply current with EN low (standby), project rows | at most 0.1 uA at tt, 1 uA at every corner | 0.027 | 0.016 | 0.705 | extracted core, schematic rest | met |
+| Wake after 10 us of power-down, each of 20 samples (wake), project row | at most 5 us | | 1.36 to 1.49 | | extracted core, schematic rest | met |
+| Zero-input frequency after the wake, each of 20 samples (wake), project row | 1.5 to 2.5 MHz | | 1.67 to 1.88 | | extracted core, schematic rest | met |
+| Starved input device's Vds after a wake at +200 / -200 mV, each of 20 samples (wake_p, wake_n), project rows | at least 5 mV | | 29.7 / 29.8 worst | | extracted core, schematic rest | met |
+| First period after a 1 us power-down in mid-period, against f0 (restart), project row | within 5% | 0.46 | 0.27 | 0.25 | extracted core, schematic rest | met |
+| Transconductor nonlinearity, each of 30 samples (gm_dc), project row | at most 0.3 %FS | 0.206 to 0.506 | | | extracted core | open, signoff/pending |
+| Sensitivity drift over 1.6 to 1.95 V (k_drift), project row | at most 2 %/V | 16.8 | 17.5 | 14.6 | extracted core, schematic rest | open, signoff/pending |
+| Tail Vds - Vdsat (gm_dc), project row | at least 50 mV | 135 | 92; 74 worst of 20 samples | 172 | extracted core | met |
+| Tail loop overshoot after a 10% replica step (gm_loop), project row | at most 10% | 0.2 | 1.0 | 1.6 | extracted core | met |
+| Tail loop phase margin (gm_loop_ac), project row | at least 45 degrees | 70 | 75 | 67 | extracted core | met |
+| Starved input device's Vds after full-scale start-up (startup_p, startup_n), project rows | at least 5 mV | 42 | 33; 30 worst of 20 samples | 52 | extracted core, schematic rest | met |
+| Model against transistors at -200, 0 and +200 mV (model) | at most 3% | 0.15 | 0.08 | 0.48 | model from block runs at the corner, extracted core, schematic rest | met |
 | Counter testbench around the model, failed checks (counter) | 0 | 0 | | | model, RTL in Icarus | met |
 | Counter outputs unknown after reset (counter) | 0 | 0 | | | RTL in Icarus | met |
 | Counter setup slack at slow and fast, 5% derate (flow) | at least 0 ns | 47.08 | | | routed counter, sky130hd | met |
@@ -38,11 +45,13 @@ From the run that `make test` makes (`signoff run` on signoff/vfc.toml and signo
 
 The drawn core is 10,700 um2 (102.0 x 104.7 um, LVS figure of `signoff run signoff/vfc_gm.toml`), clean in KLayout's and Magic's DRC and matched by LVS; Magic extracts 1.62 pF of wiring and well capacitance in it. Antenna and density rules were not run. The undrawn blocks are estimated at 28,800 um2 by scaling their device area with the core's ratio of drawn to gate area (`python3 scripts/area_estimate.py 10700`), about 0.040 mm2 for the converter against the 0.025 mm2 budget; this estimate stands in signoff/pending until the blocks are drawn.
 
-Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.222 worst). The supply drift, measured 50 mV either side of each corner's own supply, is 0.36 / 1.82 / 0.79 %/V against 2 %/V.
+Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.216 worst). The zero-input frequency's supply drift, measured 50 mV either side of each corner's own supply, is 2.36 / 3.68 / 1.57 %/V against 2 %/V, missed at tt and ss_cold. Since EN now also starts the bias, the drift bench and the zero level of the converter bench read f0 2 us after enable, while it still settles: at ff_hot f0 reads 2.1907 MHz there and 2.1815 MHz 11 us after enable (one run outside CI), and the function row at ff_hot went from 0.73 to 1.68 %FS. The slow part of that settling is not traced yet.
 
-The offset row meets its limit with little margin: 4.96 mV over the 30 CI samples and 4.35 mV over 100 samples (`make mismatch`). The settling row, which once stood open at 434 ns, is met since the tail reference holds its Vds at S and the stack is carried by feed-forward capacitors (doc/design-notes.md).
+Power-down draws 0.027 uA at tt, and a 1 ms reading with its wake takes about 178 nJ from the supply at tt (doc/datasheet.md). Two project rows stay open after three recorded attempts each (doc/design-notes.md): the nonlinearity of each of 30 tt samples, whose spread comes from the M2/M3 split, and K's drift with supply. Output cascodes in vfc_gm brought the drift to 0.4 to 1.7 %/V, but raised the offset over the 30 CI samples to 5.13 mV, so the core keeps its earlier drawing.
 
-Outside CI, `make crossings` runs gm_dc, gm_step, gm_loop_ac, startup and vfc at six crossings of the ranges, and `make mismatch` runs 100 samples of startup and gm_offset and 30 of gm_dc. Their figures are in doc/design_review.rst. Every crossing met the specification's limits (K 3.25 to 4.73 MHz/V). Over 100 samples at ss_cold the start-up takes 1.32 to 1.43 us and f0 is 1.69 to 1.88 MHz. The worst nonlinearity over 30 samples at tt, 0.62 %FS on the extracted core, misses the 0.3 %FS aim set for the tail loop; it is a recorded figure outside CI and stands in signoff/pending.
+The offset is 3.34 mV over the 30 CI samples and 3.41 mV over 100 (`signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100`). The core did not change for it. The devices added to vfc_bias come ahead of vfc_gm in the testbench, so every sample drew new values, and the same core gave 4.35 mV over 100 samples before. The offset budget by device group is in doc/design-notes.md.
+
+Outside CI, `make crossings` runs gm_dc, gm_step, gm_loop_ac, startup and vfc at six crossings of the ranges, and `make mismatch` runs 100 samples of startup and gm_offset, and 30 of gm_dc and of the offset budget. Their figures are in doc/design_review.rst. The crossings were last run before power-down, when every one met the specification's limits (K 3.25 to 4.73 MHz/V).
 
 Four planted faults are [[fault]] entries of signoff/vfc.toml and signoff/vfc_gm.toml, and each is caught: tests/faults/sense_one_side.patch (common-mode sense on one side, nonlinearity row), tests/faults/i0_sink_width.patch (the I0 sink drawn W=3.4 for 4.3, which moves the model's I0, f0 row at ss_cold), tests/faults/no_deep_nwell.patch (the core drawn without its deep n-well, LVS) and tests/faults/counter_one_sync_stage.patch (the edge detector reading the first synchroniser stage, an exact case of the counter testbench).
 
@@ -54,7 +63,7 @@ Four planted faults are [[fault]] entries of signoff/vfc.toml and signoff/vfc_gm
 | `make layout` | Draws the vfc_gm core with Magic from layout/vfc_gm.tcl into build/layout/ |
 | `make test` | Everything CI runs: the measurement tests, the netlists, the layout, and `signoff run` on each configuration in signoff/ |
 | `make crossings` | Outside CI: the shortest benches at six crossings of the ranges (crossings/crossings.toml) |
-| `make mismatch` | Outside CI: 100 samples of startup at ss_cold and of gm_offset at tt, 30 of gm_dc at tt, written to build/mismatch/ |
+| `make mismatch` | Outside CI: 100 samples of startup at ss_cold and of gm_offset at tt, 30 of gm_dc and of the offset budget by device group at tt, written to build/mismatch/ |
 | `make layout-png` | Renders doc/vfc_gm_layout.png from the drawn core with KLayout's Python |
 | `make flow` | Runs the counter through the stock OpenROAD flow into build/flow/ and prints its slack and violations |
 | `make plots` | Installs matplotlib if missing, runs vfc, gm_dc and startup through `signoff sim` and writes the datasheet's plots to doc/ |
@@ -88,7 +97,7 @@ The project needs `signoff`, the sign-off command installed on this machine. It 
 | VINP, VINN | input | Differential input, +-200 mV around 0.9 V |
 | IREF | input | Reference current, 10 uA into the pin |
 | VREF | input | Threshold of both comparators, 0.9 V |
-| EN | input | High runs the oscillator; low stops it with FOUT low and both capacitors discharged |
+| EN | input | High runs the converter; low powers it down with the bias lines off, VCM and both capacitors at VSS and FOUT low |
 | FOUT | output | Rail-to-rail, f0 + K Vd |
 
 ## Design
@@ -98,6 +107,8 @@ The transconductor follows the triode V-I converter paper ("The complete circuit
 The core is drawn with M1A, M1B and M1C in a two-row common centroid (A B C over C B A) and M2 to M4 in two mirrored rows, all in one isolated p-well of 1,417 um2 over deep n-well; the PMOS sources and their cascodes are interdigitated units of W=20 below, the tail beside the well, and CXP and CXN at the left edge.
 
 ![vfc_gm layout](doc/vfc_gm_layout.png)
+
+EN low powers the converter down. vfc_bias opens MSW between RF and VBN, so the IREF diode keeps its current, and pulls VBN and VBNC to VSS and VBP and VBPC to VDD. vfc_relax pulls VCM to VSS through MPD, so the tail loop wakes from the cold-start state. The VBP branch MN1 sits under the lvt cascode MN1C, whose gate is the IREF pin, so its current does not follow VDD and the branch still starts alone.
 
 vfc_relax mirrors IP and IN from lvt diodes, adds I0 (4.3/4 of the 10 uA bias unit) and steers Ichg = I0 + IP - IN into C1 (Q low) or C2 (Q high), each a 36.7 um square cap_mim_m3_1. The comparators are two-stage with an lvt NMOS pair, a 5 uA tail and a 1.25 uA second-stage sink, so that their outputs stay low while the bias starts. The latch is NOR-based and reset-dominant, with EN low forcing Q low, and it also resolves S and R high together to reset.
 

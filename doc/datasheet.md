@@ -28,7 +28,7 @@ with Vd = VINP - VINN, C the capacitance at one capacitor node, Vth the comparat
 | VINP, VINN | input | Differential input, +-200 mV around 0.9 V |
 | IREF | input | Reference current, 10 uA into the pin |
 | VREF | input | Threshold of both comparators, 0.9 V |
-| EN | input | High runs the oscillator. Low stops it at once with FOUT low and both capacitors discharged |
+| EN | input | High runs the converter. Low powers it down: bias lines off, VCM, both capacitors and FOUT low |
 | FOUT | output | Rail-to-rail, about 50% duty, f0 + K Vd |
 
 ## Operating conditions
@@ -50,31 +50,33 @@ Source: vfc_gm is its extracted layout (Magic, capacitance only), and vfc_bias, 
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Zero-input frequency f0 (MHz) | 1.5 to 2.5 | 1.981 | 1.772 | 2.185 | CI, bench vfc |
-| Sensitivity K (MHz/V) | 3.0 to 5.0 | 3.94 | 3.46 | 4.30 | CI, bench vfc |
-| Deviation of f from its endpoint line at five inputs (%FS) | at most 2 | 0.65 | 0.68 | 0.73 | CI, bench vfc |
-| Supply current, IREF excluded (uA) | at most 120 | 98.6 | | | CI, bench vfc |
-| Transconductor nonlinearity (%FS) | at most 0.3 | 0.222 | 0.212 | 0.206 | CI, bench gm_dc |
-| Transconductor offset, sigma of 30 samples (mV) | at most 5 | 4.96 | | | CI, bench gm_offset |
-| Settling to 1% after a full-scale differential and a 50 mV common-mode step (ns) | at most 140 | 95 | 109 | 86 | CI, bench gm_step |
-| Start-up from enable to the second FOUT edge, each of 20 samples (us) | at most 5 | | 1.32 to 1.42 | | CI, bench startup |
-| f0 after start-up, each of 20 samples (MHz) | 1.5 to 2.5 | | 1.72 to 1.87 | | CI, bench startup |
-| Model against transistors, worst at -200, 0 and +200 mV (%) | at most 3 | 0.16 | 0.09 | 0.12 | CI, bench model |
-| Transconductor nonlinearity, stretch (%FS) | at most 0.1 | 0.222 | 0.212 | 0.206 | CI, bench gm_dc; missed |
-| f0 supply drift, 50 mV either side of the corner's supply (%/V) | at most 2, stretch | 0.36 | 1.82 | 0.79 | CI, bench drift |
+| Zero-input frequency f0 (MHz) | 1.5 to 2.5 | 1.975 | 1.771 | 2.191 | CI, bench vfc |
+| Sensitivity K (MHz/V) | 3.0 to 5.0 | 3.92 | 3.50 | 4.20 | CI, bench vfc |
+| Deviation of f from its endpoint line at five inputs (%FS) | at most 2 | 0.48 | 0.46 | 1.68 | CI, bench vfc |
+| Supply current, IREF excluded (uA) | at most 120 | 98.9 | | | CI, bench vfc |
+| Transconductor nonlinearity (%FS) | at most 0.3 | 0.216 | 0.209 | 0.197 | CI, bench gm_dc |
+| Transconductor offset, sigma of 30 samples (mV) | at most 5 | 3.34 | | | CI, bench gm_offset |
+| Settling to 1% after a full-scale differential and a 50 mV common-mode step (ns) | at most 140 | 91 | 103 | 83 | CI, bench gm_step |
+| Start-up from enable to the second FOUT edge, each of 20 samples (us) | at most 5 | | 1.39 to 1.51 | | CI, bench startup |
+| f0 after start-up, each of 20 samples (MHz) | 1.5 to 2.5 | | 1.67 to 1.87 | | CI, bench startup |
+| Model against transistors, worst at -200, 0 and +200 mV (%) | at most 3 | 0.15 | 0.08 | 0.48 | CI, bench model |
+| Transconductor nonlinearity, stretch (%FS) | at most 0.1 | 0.216 | 0.209 | 0.197 | CI, bench gm_dc; missed |
+| f0 supply drift, 50 mV either side of the corner's supply (%/V) | at most 2, stretch | 2.36 | 3.68 | 1.57 | CI, bench drift; missed at tt and ss_cold |
 
 Project rows, also judged in CI:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Tail sink Vds - Vdsat over the input range (mV) | at least 50 | 137 | 93; 70 worst of 20 samples | 174 | CI, bench gm_dc |
-| Tail loop overshoot after a 10% replica step (%) | at most 10 | 0.1 | 1.1 | 1.4 | CI, bench gm_loop |
-| Tail loop phase margin (degrees) | at least 45 | 70 | 72 | 69 | CI, bench gm_loop_ac |
-| Starved input device's Vds after start-up at +200 / -200 mV (mV) | at least 5 | 42 | 33; 28 worst of 20 samples | 53 | CI, benches startup_p, startup_n |
+| Tail sink Vds - Vdsat over the input range (mV) | at least 50 | 135 | 92; 74 worst of 20 samples | 172 | CI, bench gm_dc |
+| Tail loop overshoot after a 10% replica step (%) | at most 10 | 0.2 | 1.0 | 1.6 | CI, bench gm_loop |
+| Tail loop phase margin (degrees) | at least 45 | 70 | 75 | 67 | CI, bench gm_loop_ac |
+| Starved input device's Vds after start-up at +200 / -200 mV (mV) | at least 5 | 42 | 33; 30 worst of 20 samples | 52 | CI, benches startup_p, startup_n |
+| Transconductor nonlinearity, each of 30 samples (%FS) | at most 0.3 | 0.206 to 0.506 | | | CI, bench gm_dc; open, 14 above |
+| Sensitivity drift over 1.6 to 1.95 V (%/V) | at most 2 | 16.8 | 17.5 | 14.6 | bench k_drift (`signoff sim`); open |
 
-Over 100 mismatch samples (mismatch run) the offset sigma is 4.35 mV at tt, and at ss_cold the start-up takes 1.32 to 1.43 us with f0 from 1.69 to 1.88 MHz. Over 30 samples at tt the transconductor's worst nonlinearity is 0.62 %FS, above its 0.3 %FS row, which holds at the corners without mismatch. The six crossings of the ranges (slow and fast process against hot and cold, high and low capacitors, low supply) give K from 3.25 to 4.73 MHz/V and f0 from 1.74 to 2.22 MHz (`make crossings`).
+Over 100 mismatch samples at tt (`signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100`) the offset sigma is 3.41 mV. The same core gave 4.35 mV over 100 samples before power-down, with other draws (design notes, "Offset budget"). Over 30 samples at tt the transconductor's nonlinearity runs from 0.206 to 0.506 %FS, above its 0.3 %FS project row, which stays open. K moves 15 to 18 %/V with the supply, against the project row's 2 %/V, which stays open too. The six crossings of the ranges were last run before power-down (K from 3.25 to 4.73 MHz/V and f0 from 1.74 to 2.22 MHz, `make crossings`).
 
-Note that the offset row is met with little margin, and that the nonlinearity stretch row is missed.
+The converter bench reads f0 2 to 4.5 us after EN, which now also starts the bias. At ff_hot f0 still settles then (2.1907 MHz, and 2.1815 MHz 11 us after EN in a run outside CI), which accounts for most of the 1.68 %FS of the function row at ff_hot and for the missed stretch drift row.
 
 ![Output frequency against input at the three corners](frequency.png)
 
@@ -85,6 +87,23 @@ Note that the offset row is met with little margin, and that the nonlinearity st
 The three plots are made by `make plots` (scripts/plots.py), which runs the benches vfc, gm_dc and startup through `signoff sim` at the corners shown, with no mismatch.
 
 Period jitter is not quoted: no .noise run of the converter was made.
+
+## Power-down
+
+EN low powers the converter down. In vfc_bias, MSW opens between RF and VBN, so the IREF diode MNR keeps its current while VBN and VBNC are pulled to VSS and VBP and VBPC to VDD. vfc_relax pulls VCM to VSS, so the tail loop wakes from the same state as a cold start. FOUT stays low and both capacitors stay at VSS. The reference current keeps flowing into the IREF pin and is not counted in the supply current. EN rising restarts the bias lines, the tail loop and the oscillator together.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Supply current with EN low, IREF excluded (uA) | at most 0.1 at tt, 1 at every corner | 0.027 | 0.016 | 0.705 | CI, bench standby |
+| IREF pin voltage with EN low (V) | | 0.756 | 0.783 | 0.724 | CI, bench standby |
+| Wake, EN rising to the second FOUT edge after 10 us of power-down (us) | at most 5 | 1.27 | 1.36 to 1.49 | 1.13 | CI, bench wake (20 samples at ss_cold); tt and ff_hot from `signoff sim ... wake --samples 0` |
+| f0 after the wake (MHz) | 1.5 to 2.5 | 1.988 | 1.67 to 1.88 | 2.192 | as above |
+| Starved input device's Vds after a wake at +200 / -200 mV (mV) | at least 5 | | 29.7 / 29.8 worst of 20 | | CI, benches wake_p and wake_n, 20 samples |
+| First period after a 1 us power-down in mid-period, against f0 (%) | at most 5 | 0.46 | 0.27 | 0.25 | CI, bench restart |
+
+A reading of 1 ms with its wake takes VDD x Idd x (t_wake + 1 ms) from the supply, 178 nJ at tt (1.8 V, 98.9 uA, 1.27 us). Between readings the converter draws 0.027 uA at tt, 49 nJ per second at 1.8 V. The chip's 10 uA reference is not included in either figure.
+
+With VCM forced to 0 or to 1.6 V at the start of power-down (`signoff sim signoff/vfc.toml wake_vcm --corner ss_cold --at vcm_start=0,1.6`, once, outside CI), VCM is below 0.1 uV when EN rises, and the converter wakes in 1.447 and 1.437 us with f0 1.772 and 1.774 MHz.
 
 ## Model
 
@@ -101,20 +120,20 @@ It then runs the model in Icarus at the same inputs, and the converter bench vfc
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gm (uA/V) | 21.18 | 20.84 | 20.96 |
+| Gm (uA/V) | 21.06 | 21.04 | 20.59 |
 | Vos (mV) | 0.00 | 0.00 | 0.00 |
-| 2 Is (uA) | 9.95 | 9.77 | 10.11 |
-| I0 (uA) | 10.21 | 10.19 | 10.21 |
-| Charge path gain | 0.984 | 0.980 | 0.988 |
+| 2 Is (uA) | 9.96 | 9.89 | 10.03 |
+| I0 (uA) | 10.20 | 10.20 | 10.19 |
+| Charge path gain | 0.985 | 0.980 | 0.988 |
 | C (pF) | 2.745 | 3.076 | 2.431 |
 | Vth (V) | 0.914 | 0.911 | 0.934 |
-| td (ns) | 6.92 | 7.29 | 6.52 |
-| f at -200 / 0 / +200 mV, transistors (MHz) | 1.183 / 1.981 / 2.759 | 1.071 / 1.772 / 2.455 | 1.312 / 2.185 / 3.033 |
-| f at -200 / 0 / +200 mV, model (MHz) | 1.183 / 1.978 / 2.756 | 1.072 / 1.770 / 2.454 | 1.313 / 2.184 / 3.034 |
-| f at -600 / +600 mV, model (MHz) | 0.081 / 3.778 | 0.110 / 3.352 | 0.050 / 4.202 |
-| Worst error (%) | 0.16 | 0.09 | 0.12 |
+| td (ns) | 6.92 | 7.28 | 6.52 |
+| f at -200 / 0 / +200 mV, transistors (MHz) | 1.186 / 1.975 / 2.754 | 1.066 / 1.771 / 2.464 | 1.323 / 2.191 / 3.002 |
+| f at -200 / 0 / +200 mV, model (MHz) | 1.187 / 1.978 / 2.751 | 1.066 / 1.772 / 2.463 | 1.325 / 2.180 / 3.016 |
+| f at -600 / +600 mV, model (MHz) | 0.079 / 3.779 | 0.091 / 3.372 | 0.062 / 4.184 |
+| Worst error (%) | 0.15 | 0.08 | 0.48 |
 
-Vos is zero because the corners run without mismatch. At -600 mV the clamped current leaves I0 - GAIN 2 Is = 0.4 uA at tt, so the model slows to 81 kHz. The transistors were not run at +-600 mV.
+Vos is zero because the corners run without mismatch. At -600 mV the clamped current leaves I0 - GAIN 2 Is = 0.4 uA at tt, so the model slows to 79 kHz. The transistors were not run at +-600 mV.
 
 ## Counter
 

@@ -88,7 +88,7 @@ Notes met while drawing the cascodes, kept for the next attempt:
 The row holds gm_dc to 0.3 %FS in each of 30 samples at tt on the extracted core. It stays open after three attempts. The kept design runs from 0.206 to 0.506 %FS with 14 samples above 0.3 (`signoff sim signoff/vfc.toml gm_dc --corner tt --samples 30`), against 0.208 to 0.529 with 18 above before.
 
 - **A better-matched replica (kept).** The group runs under "Tail loop" show that a steady error of IP + IN costs little and that the sense's unequal IP and IN weights cost more. MSP and MSN went to four times the area, which took the worst sample from 0.529 to 0.506 %FS.
-- **Output cascodes (not kept).** With the split of M2 and M3 made exact, the systematic DA - DC fell from 3.5 to -0.7 mV and the 30 samples ran from 0.112 to 0.531 %FS with 5 above 0.3. Over those samples the nonlinearity rises with DA - DC at zero input (0.11 %FS near -3 mV, 0.53 near +1.2 mV), and IP + IN hardly matters. The cascodes were taken out for the offset (see "Gain against supply").
+- **Output cascodes (not kept).** With the split of M2 and M3 made exact, the systematic DA - DC fell from 3.5 to -0.7 mV and the 30 samples ran from 0.112 to 0.531 %FS with 5 above 0.3. Over those samples the nonlinearity rises with DA - DC at zero input (0.11 %FS near -3 mV, 0.53 near +1.2 mV), and IP + IN hardly matters. Removing the systematic DA - DC this way brought the corners to 0.145 / 0.168 / 0.110 %FS at tt / ss_cold / ff_hot, still above the 0.1 %FS stretch row. The cascodes were taken out for the offset (see "Gain against supply").
 - **CA lowered and M2 to M4 enlarged (schematic, not kept).** With the cascodes and the new replica, MPH at W=3 in place of 10 lowered CA and the nominal DA - DC to about -1.3 mV, and the worst of 30 samples fell from 0.364 to 0.325 %FS (4 and 1 above 0.3), while the worst ss_cold tail margin of 20 samples fell from 66 to 56 mV. M2 to M4 at twice the width, with the cascodes but before the new replica, gave 0.337 %FS (4 above, against 0.383 and 7) and a differential step of 145 ns at ss_cold, against 140.
 
 What is left comes from the M2/M3 split itself. Halving its spread needs four times the area of M2 to M4, and the gate load on GA then breaks the settling row, unless the split is made insensitive in another way (an in-core error amplifier on DA, DB and DC would act on IP + IN, which is not where the spread is).
