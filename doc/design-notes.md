@@ -75,7 +75,7 @@ K moved about 20 %/V of supply in the first cut. Three repairs were tried, and t
 
 - **VBP branch cascoded (kept).** MN1 had its drain one PMOS diode below VDD, so the VBP current, and with it the 2Is sources and the replica, followed VDD. MN1 now sits under the lvt cascode MN1C, whose gate is the IREF pin, so the branch needs no other line to start. K drift 16.8 / 17.5 / 14.6 %/V at tt / ss_cold / ff_hot. IP + IN now moves -1.0 %/V (9.978 and 9.943 uA at 1.6 and 1.95 V, tt), while Gm still moves 18 %/V (20.34 and 21.63 uA/V) with DA - DC at 1.42 and 4.62 mV. What is left is the split of M1A's current between M2A and M3A, whose drains sat at IOUTP and at GB.
 - **Output cascodes M6A and M6B (met the row, not kept).** M6A and M6B (nfet_01v8_lvt W=15 L=2, body at S) stood between CA and IOUTP and between CB and IOUTN. Their gate H came from MPH (W=10 L=6 at VBP, 1.25 uA) through the diodes M8 and M7 into S, so CA and CB followed the floating stack instead of VDD. The core was drawn with them (rows of nine W=15 fingers beside M2 to M4, MPH in the gap of the cascode row) and passed DRC, LVS and the extracted nonlinearity row. K drift fell to 0.70 / 1.66 / 0.44 %/V and the nonlinearity to 0.145 / 0.168 / 0.110 %FS, with DA - DC at -0.99 and -0.54 mV at 1.6 and 1.95 V. The offset rose instead. Over the 30 CI samples it read 5.13 mV against the specification's 5 mV (5.76 mV over 100), and the offset budget by device group showed M4 at 3.35 mV and the 2Is sources at 2.66 mV, against 1.76 and 1.88 without the cascodes. With the split exact, M3 carries as much current as M2, and the cross-coupled pair cancels more of M4's conductance at GA and GB, so a mismatch of M4 or of a source current moves Vds1 further. The old split, with M2 at the higher drain voltage, had hidden this gain.
-- **Output cascodes with a skewed split (not kept).** Narrowing M3A and M3B to W=28 (schematic, same 30 seeds) brought the offset from 5.97 to 4.68 mV and left Gm's drift near 2.5 %/V. Over 16 ss_cold samples gm_step then took up to 355 ns, because a differential step now moves IP + IN and the slow tail loop corrects it. W=27 took 295 ns even without mismatch. Raising CA towards GB (MPH W=20 and 40) gave 5.68 and 5.39 mV, and CA cannot reach GB at ss_cold, where IOUTP falls to 0.81 V at full scale.
+- **Output cascodes with a skewed split (not kept).** Narrowing M3A and M3B to W=28 (schematic, same 30 seeds) brought the offset from 5.97 to 4.68 mV and left Gm's drift near 2.5 %/V. Over 16 ss_cold samples gm_step then took up to 355 ns, against 92 to 113 ns with the exact split. The slow part was not traced; a differential step that moves IP + IN and leaves the slow tail loop to correct it would look like this. W=27 took 295 ns even without mismatch. Raising CA towards GB (MPH W=20 and 40) gave 5.68 and 5.39 mV, and CA cannot reach GB at ss_cold, where IOUTP falls to 0.81 V at full scale.
 
 Notes met while drawing the cascodes, kept for the next attempt:
 
