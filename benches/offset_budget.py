@@ -4,18 +4,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import SPICEINIT, parse_figures
+
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^\s*offset_mv\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.MULTILINE)
 
 # A device's Vth mismatch in the kit's models is AGAUSS / sqrt(l * w * mult), and mult is used
 # nowhere else, so a huge mult removes that device's mismatch and leaves its draw in place.
 QUIET = "1e12"
-
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{ROOT}' )
-"""
 
 
 # DEVICE GROUPS
@@ -30,16 +25,14 @@ def group(cell, model, nodes):
         return "other"
     if gate == source and drain == source:
         return "dummy"
-    if model.endswith("pfet_01v8_lvt") and "h" not in ends:
+    if model.endswith("pfet_01v8_lvt"):
         return "sources" if gate == "vbp" else "source_cascodes"
     if gate in ("vinp", "vinn"):
         return "m1ab"
     if gate == "gc" and model.endswith("nfet_01v8_lvt"):
         return "m1c"
-    if gate == "h" and ends & {"ioutp", "ioutn"}:
-        return "m6"
     if gate in ("ga", "gb"):
-        if ends & {"ioutp", "ioutn", "ca", "cb"}:
+        if ends & {"ioutp", "ioutn"}:
             return "m2"
         if "dc" in ends:
             return "m4"
@@ -98,10 +91,9 @@ def offset(workdir, name, netlist):
                                f".include group_{name}.spice", body]))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     (workdir / f"offset_{name}.log").write_text(result.stdout + result.stderr)
-    match = FIGURE.search(result.stdout)
-    if result.returncode != 0 or not match:
-        raise RuntimeError(f"no offset from the run of group {name}")
-    return float(match.group(1))
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on the run of group {name}")
+    return parse_figures(result.stdout, ["offset_mv"])["offset_mv"]
 
 
 def main():

@@ -14,14 +14,12 @@ NETLIST = """* extracted core and two schematic cells
 X0 s VINP da s sky130_fd_pr__nfet_01v8_lvt ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=3
 X1 s s s s sky130_fd_pr__nfet_01v8_lvt ad=1.74 pd=12.58 as=0 ps=0 w=6 l=3
 X2 dc gc s s sky130_fd_pr__nfet_01v8_lvt ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=3
-X3 ca ga da s sky130_fd_pr__nfet_01v8 ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 l=2
+X3 IOUTP ga da s sky130_fd_pr__nfet_01v8 ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 l=2
 X4 gb ga da s sky130_fd_pr__nfet_01v8 ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 l=2
 X5 dc gb gb s sky130_fd_pr__nfet_01v8 ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 l=2
 X6 px VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=6
 X7 gb VBPC px VDD sky130_fd_pr__pfet_01v8_lvt ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=1
 X8 s tb VSS VSS sky130_fd_pr__nfet_01v8 ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=2
-X9 ca h IOUTP s sky130_fd_pr__nfet_01v8_lvt ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 l=2
-X10 h h n7 s sky130_fd_pr__nfet_01v8_lvt ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 l=2
 C0 s VSS 1f
 .ends vfc_gm
 .subckt vfc_bias VDD VSS IREF VBN VBNC VBP VBPC EN
@@ -33,8 +31,8 @@ XMSP NS IOUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=30 nf=2 mult=1 m=1
 .ends
 """
 
-GROUPS = ["m1ab", "dummy", "m1c", "m2", "m3", "m4", "sources", "source_cascodes", "gm_other", "m6", "gm_other",
-          "bias", "relax"]
+GROUPS = ["m1ab", "dummy", "m1c", "m2", "m3", "m4", "sources", "source_cascodes", "gm_other", "bias",
+          "relax"]
 
 
 class Groups(unittest.TestCase):
@@ -57,11 +55,6 @@ class Groups(unittest.TestCase):
     def test_none_keeps_every_group(self):
         text = offset_budget.quieted(offset_budget.devices(NETLIST), None)
         self.assertNotIn(offset_budget.QUIET, text)
-
-    def test_figure_read_and_garbled_refused(self):
-        self.assertEqual(offset_budget.FIGURE.search("x\noffset_mv = -4.22084\n").group(1), "-4.22084")
-        for text in ("offset_mv = \n", "offset_mv = nan\n", "offset_v = 1e-3\n"):
-            self.assertIsNone(offset_budget.FIGURE.search(text), msg=text)
 
 
 if __name__ == "__main__":

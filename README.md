@@ -45,9 +45,9 @@ From the run that `make test` makes (`signoff run` on signoff/vfc.toml and signo
 
 The drawn core is 10,700 um2 (102.0 x 104.7 um, LVS figure of `signoff run signoff/vfc_gm.toml`), clean in KLayout's and Magic's DRC and matched by LVS; Magic extracts 1.62 pF of wiring and well capacitance in it. Antenna and density rules were not run. The undrawn blocks are estimated at 28,800 um2 by scaling their device area with the core's ratio of drawn to gate area (`python3 scripts/area_estimate.py 10700`), about 0.040 mm2 for the converter against the 0.025 mm2 budget; this estimate stands in signoff/pending until the blocks are drawn.
 
-Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.216 worst). The zero-input frequency's supply drift, measured 50 mV either side of each corner's own supply, is 2.36 / 3.68 / 1.57 %/V against 2 %/V, missed at tt and ss_cold. Since EN now also starts the bias, the drift bench and the zero level of the converter bench read f0 2 us after enable, while it still settles: at ff_hot f0 reads 2.1907 MHz there and 2.1815 MHz 11 us after enable (one run outside CI), and the function row at ff_hot went from 0.73 to 1.68 %FS. The slow part of that settling is not traced yet.
+Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.216 worst). The zero-input frequency's supply drift, measured 50 mV either side of each corner's own supply, is 2.36 / 3.68 / 1.57 %/V against 2 %/V, missed at tt and ss_cold. Since EN now also starts the bias, the drift bench and the zero level of the converter bench read f0 2 us after enable, while it still settles: at ff_hot f0 reads 2.1907 MHz there and 2.1815 MHz 11 us after enable (a copy of the vfc deck with the input held at zero, run once outside CI, extracted core and schematic rest), and the function row at ff_hot went from 0.73 to 1.68 %FS. The slow part of that settling is not traced yet.
 
-Power-down draws 0.027 uA at tt, and a 1 ms reading with its wake takes about 178 nJ from the supply at tt (doc/datasheet.md). Two project rows stay open after three recorded attempts each (doc/design-notes.md): the nonlinearity of each of 30 tt samples, whose spread comes from the M2/M3 split, and K's drift with supply. Output cascodes in vfc_gm brought the drift to 0.4 to 1.7 %/V, but raised the offset over the 30 CI samples to 5.13 mV, so the core keeps its earlier drawing.
+Power-down draws 0.027 uA at tt (CI, bench standby), and a 1 ms reading with its wake takes about 178 nJ from the supply at tt, from the CI supply current and the wake time of `signoff sim signoff/vfc.toml wake --corner tt --samples 0` (extracted core, schematic rest, doc/datasheet.md). Two project rows stay open after three recorded attempts each (doc/design-notes.md): the nonlinearity of each of 30 tt samples, whose spread comes from the M2/M3 split, and K's drift with supply. Output cascodes in vfc_gm brought the drift to 0.4 to 1.7 %/V (bench k_drift, extracted core with the cascodes drawn), but raised the offset over the 30 CI samples to 5.13 mV (bench gm_offset, same core), so the core keeps its earlier drawing.
 
 The offset is 3.34 mV over the 30 CI samples and 3.41 mV over 100 (`signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100`). The core did not change for it. The devices added to vfc_bias come ahead of vfc_gm in the testbench, so every sample drew new values, and the same core gave 4.35 mV over 100 samples before. The offset budget by device group is in doc/design-notes.md.
 

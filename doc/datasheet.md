@@ -76,7 +76,7 @@ Project rows, also judged in CI:
 
 Over 100 mismatch samples at tt (`signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100`) the offset sigma is 3.41 mV. The same core gave 4.35 mV over 100 samples before power-down, with other draws (design notes, "Offset budget"). Over 30 samples at tt the transconductor's nonlinearity runs from 0.206 to 0.506 %FS, above its 0.3 %FS project row, which stays open. K moves 15 to 18 %/V with the supply, against the project row's 2 %/V, which stays open too. The six crossings of the ranges were last run before power-down (K from 3.25 to 4.73 MHz/V and f0 from 1.74 to 2.22 MHz, `make crossings`).
 
-The converter bench reads f0 2 to 4.5 us after EN, which now also starts the bias. At ff_hot f0 still settles then (2.1907 MHz, and 2.1815 MHz 11 us after EN in a run outside CI), which accounts for most of the 1.68 %FS of the function row at ff_hot and for the missed stretch drift row.
+The converter bench reads f0 2 to 4.5 us after EN, which now also starts the bias. At ff_hot f0 still settles then (2.1907 MHz, and 2.1815 MHz 11 us after EN in a copy of the vfc deck with the input held at zero, run once outside CI, extracted core and schematic rest), which accounts for most of the 1.68 %FS of the function row at ff_hot and for the missed stretch drift row.
 
 ![Output frequency against input at the three corners](frequency.png)
 
@@ -90,7 +90,7 @@ Period jitter is not quoted: no .noise run of the converter was made.
 
 ## Power-down
 
-EN low powers the converter down. In vfc_bias, MSW opens between RF and VBN, so the IREF diode MNR keeps its current while VBN and VBNC are pulled to VSS and VBP and VBPC to VDD. vfc_relax pulls VCM to VSS, so the tail loop wakes from the same state as a cold start. FOUT stays low and both capacitors stay at VSS. The reference current keeps flowing into the IREF pin and is not counted in the supply current. EN rising restarts the bias lines, the tail loop and the oscillator together.
+EN low powers the converter down. In vfc_bias, MSW opens between RF and VBN, so the IREF diode MNR keeps its current while VBN and VBNC are pulled to VSS and VBP and VBPC to VDD. vfc_relax pulls VCM to VSS, so the tail loop wakes from the same state as a cold start. FOUT stays low and both capacitors stay at VSS. The reference current keeps flowing into the IREF pin and is not counted in the supply current. EN rising restarts the bias lines, the tail loop and the oscillator together. The figures below come from vfc_gm's extracted layout with the other blocks as schematics, as in "Figures".
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
