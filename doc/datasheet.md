@@ -76,7 +76,7 @@ Project rows, also judged in CI:
 
 Over 100 mismatch samples at tt (`signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100`) the offset sigma is 3.41 mV. The same core gave 4.35 mV over 100 samples before power-down, with other draws (design notes, "Offset budget"). Over 30 samples at tt the transconductor's nonlinearity runs from 0.206 to 0.506 %FS, above its 0.3 %FS project row, which stays open. K moves 15 to 18 %/V with the supply, against the project row's 2 %/V, which stays open too. The six crossings of the ranges were last run before power-down (K from 3.25 to 4.73 MHz/V and f0 from 1.74 to 2.22 MHz, `make crossings`).
 
-The converter bench reads f0 2 to 4.5 us after EN, which now also starts the bias. At ff_hot f0 still settles then (2.1907 MHz, and 2.1815 MHz 11 us after EN in a copy of the vfc deck with the input held at zero, run once outside CI, extracted core and schematic rest), which accounts for most of the 1.68 %FS of the function row at ff_hot and for the missed stretch drift row.
+The converter bench reads f0 2 to 4.5 us after EN, which now also starts the bias. At ff_hot f0 still settles then (2.1907 MHz, and 2.1815 MHz 11 us after EN in a copy of the vfc deck with the input held at zero, run once outside CI, extracted core and schematic rest), a shift of 9.2 kHz at zero input, about 0.55 %FS of the 1.68 MHz span. That is the likely cause of the function row's rise at ff_hot from 0.73 to 1.68 %FS and of the missed stretch drift row, but neither was traced to it (doc/design-notes.md, "Power-down").
 
 ![Output frequency against input at the three corners](frequency.png)
 
