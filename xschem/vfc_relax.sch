@@ -22,8 +22,10 @@ T {low half of the ramp} 1790 -485 0 0 0.2 0.2 {}
 T {on while Q high} 2030 -485 0 0 0.2 0.2 {}
 T {low half of the ramp} 2230 -485 0 0 0.2 0.2 {}
 T {CAPACITORS} 1480 -320 0 0 0.4 0.4 {}
-T {C Vth = I0 (1 - 2 td f0) / (2 f0)} 1535 -80 0 0 0.2 0.2 {}
-T {matched to C1} 1975 -80 0 0 0.2 0.2 {}
+T {C Vth = I0 / (2 f0), delay removed by RD1} 1535 -20 0 0 0.2 0.2 {}
+T {RD C = loop delay, sized from its operating point} 1535 -175 0 0 0.2 0.2 {}
+T {matched to RD1} 1975 -175 0 0 0.2 0.2 {}
+T {matched to C1} 1975 -20 0 0 0.2 0.2 {}
 T {empties C1 within 5 ns} 1830 -80 0 0 0.2 0.2 {}
 T {empties C2 within 5 ns} 2270 -80 0 0 0.2 0.2 {}
 T {STARVED SIDE RELEASE} 2640 -1120 0 0 0.4 0.4 {}
@@ -147,18 +149,20 @@ N 2020 -490 2020 -440 {lab=VC2}
 N 2020 -440 2120 -440 {lab=VC2}
 N 2120 -440 2220 -440 {lab=VC2}
 N 2220 -490 2220 -440 {lab=VC2}
-N 1520 -90 1520 0 {lab=VSS}
+N 1520 -30 1520 0 {lab=VSS}
 N 1820 -120 1850 -120 {lab=VSS}
-N 1960 -90 1960 0 {lab=VSS}
+N 1960 -30 1960 0 {lab=VSS}
 N 2260 -120 2290 -120 {lab=VSS}
-N 1520 -220 1520 -150 {lab=VC1}
+N 1520 -220 1520 -190 {lab=VC1}
+N 1520 -130 1520 -90 {lab=C1T}
 N 1520 -220 1680 -220 {lab=VC1}
 N 1680 -220 1820 -220 {lab=VC1}
 N 1820 -220 1880 -220 {lab=VC1}
 N 1820 -220 1820 -150 {lab=VC1}
 N 1680 -440 1680 -220 {lab=VC1}
 N 1820 -90 1820 0 {lab=VSS}
-N 1960 -220 1960 -150 {lab=VC2}
+N 1960 -220 1960 -190 {lab=VC2}
+N 1960 -130 1960 -90 {lab=C2T}
 N 1960 -220 2120 -220 {lab=VC2}
 N 2120 -220 2260 -220 {lab=VC2}
 N 2260 -220 2320 -220 {lab=VC2}
@@ -774,14 +778,14 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -120 0 0 {name=C1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -60 0 0 {name=C1
 model=cap_mim_m3_1
 W=36.7
 L=36.7
 MF=1
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 -120 0 0 {name=C2
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 -60 0 0 {name=C2
 model=cap_mim_m3_1
 W=36.7
 L=36.7
@@ -1139,3 +1143,21 @@ C {lab_pin.sym} 5340 -740 0 1 {name=l141 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 5400 -800 0 0 {name=l142 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 5560 -700 0 1 {name=l143 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 5530 -640 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1520 -160 0 0 {name=RD1
+W=0.69
+L=4.3
+model=res_high_po_0p69
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1960 -160 0 0 {name=RD2
+W=0.69
+L=4.3
+model=res_high_po_0p69
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1500 -160 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 -160 0 0 {name=l201 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 -90 0 1 {name=l202 sig_type=std_logic lab=C1T}
+C {lab_pin.sym} 1960 -90 0 1 {name=l203 sig_type=std_logic lab=C2T}
