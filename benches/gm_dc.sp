@@ -19,7 +19,7 @@ ers rs 0 xgm.s 0 1
 xrtail rs rtb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vd) i(vap) i(van) v(xgm.s) v(xgm.da) v(xgm.dc) @m.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
+save v(vd) i(vap) i(van) v(xgm.s) v(xgm.da) v(xgm.dc) v(gp) v(gn) v(xgm.ga) v(xgm.gb) @m.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
 tran 20n 214u 0 20n
 let t = time
 let n = length(t) - 1
@@ -49,6 +49,14 @@ let isum_ua = -1e6 * mean((i(vap) + i(van)) * zero) / count
 let margin = v(xgm.s) - @m.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_margin_mv = 1000 * vecmin(margin + 10 * (1 - span))
 
+* room above the splitters' drains at full scale: M2A's drain IOUTP against M3A's drain GB
+* at +200 mV, and M2B's drain IOUTN against GA at -200 mV
+let start = floor(0.5 + length(t) * mean(t le 14e-6)) - 1
+let ioutp_fs_v = v(gp)[n]
+let gb_fs_v = v(xgm.gb)[n]
+let room_p_mv = 1000 * (v(gp)[n] - v(xgm.gb)[n])
+let room_n_mv = 1000 * (v(gn)[start] - v(xgm.ga)[start])
+
 echo nonlinearity_pct = $&nonlinearity_pct
 echo gm_ua_per_v = $&gm_ua_per_v
 echo s_v = $&s_v
@@ -56,6 +64,10 @@ echo vds1_mv = $&vds1_mv
 echo vds1_match_mv = $&vds1_match_mv
 echo tail_margin_mv = $&tail_margin_mv
 echo isum_ua = $&isum_ua
+echo ioutp_fs_v = $&ioutp_fs_v
+echo gb_fs_v = $&gb_fs_v
+echo room_p_mv = $&room_p_mv
+echo room_n_mv = $&room_n_mv
 
 * DEVIATION CURVE FOR THE DATASHEET
 * Each point is the last time step at or before its 5 mV mark. The mark is moved 1 ns on,

@@ -105,5 +105,31 @@ class LoopGain(unittest.TestCase):
         self.assertIn("Error", log)
 
 
+class StaticLevels(unittest.TestCase):
+    def test_delay_law(self):
+        figures, _ = run("static_delay.sp")
+        self.assertAlmostEqual(figures["delay_ns"], 5.0, delta=0.05)
+        self.assertAlmostEqual(figures["linearity_pct"], 0.392, delta=0.005)
+        self.assertAlmostEqual(figures["sensitivity_mhz_per_v"], 3.845, delta=0.002)
+        self.assertAlmostEqual(figures["f0_mhz"], 1.9608, delta=0.0005)
+
+    def test_negative_delay_with_cubic(self):
+        figures, _ = run("static_cubic.sp")
+        self.assertAlmostEqual(figures["delay_ns"], -2.0, delta=0.05)
+        self.assertAlmostEqual(figures["linearity_pct"], 3.282, delta=0.01)
+
+    def test_worst_level_in_both_orders(self):
+        for case in ("static_bump_low.sp", "static_bump_high.sp"):
+            figures, _ = run(case)
+            self.assertAlmostEqual(figures["linearity_pct"], 1.25, delta=0.01, msg=case)
+            self.assertAlmostEqual(figures["delay_ns"], 0.0, delta=0.05, msg=case)
+
+    def test_stopped_output_gives_no_figure(self):
+        figures, log = run("static_stopped.sp")
+        self.assertNotIn("linearity_pct", figures)
+        self.assertNotIn("delay_ns", figures)
+        self.assertIn("failed", log)
+
+
 if __name__ == "__main__":
     unittest.main()

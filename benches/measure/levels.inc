@@ -1,15 +1,16 @@
-* Converter figures from FOUT: 5 us at zero input, then -200, -100, +100 and +200 mV for
-* 5 us each. At each level the first rising edge is discarded and two periods are measured.
-.meas tran z2 when v(fout)={vdd/2} rise=1 td=2.5u
-.meas tran z4 when v(fout)={vdd/2} rise=3 td=2.5u
-.meas tran m2a when v(fout)={vdd/2} rise=2 td=5u
-.meas tran m2b when v(fout)={vdd/2} rise=4 td=5u
-.meas tran m1a when v(fout)={vdd/2} rise=2 td=10u
-.meas tran m1b when v(fout)={vdd/2} rise=4 td=10u
-.meas tran p1a when v(fout)={vdd/2} rise=2 td=15u
-.meas tran p1b when v(fout)={vdd/2} rise=4 td=15u
-.meas tran p2a when v(fout)={vdd/2} rise=2 td=20u
-.meas tran p2b when v(fout)={vdd/2} rise=4 td=20u
+* Converter figures from FOUT: zero input until 8 us, then -200, -100, +100 and +200 mV for
+* 5 us each, every time scaled by the deck's dwell. The zero level is read from 5.5 us and
+* each later level from 1.5 us after its step, two periods each.
+.meas tran z2 when v(fout)={vdd/2} rise=1 td={5.5u*dwell}
+.meas tran z4 when v(fout)={vdd/2} rise=3 td={5.5u*dwell}
+.meas tran m2a when v(fout)={vdd/2} rise=1 td={9.5u*dwell}
+.meas tran m2b when v(fout)={vdd/2} rise=3 td={9.5u*dwell}
+.meas tran m1a when v(fout)={vdd/2} rise=1 td={14.5u*dwell}
+.meas tran m1b when v(fout)={vdd/2} rise=3 td={14.5u*dwell}
+.meas tran p1a when v(fout)={vdd/2} rise=1 td={19.5u*dwell}
+.meas tran p1b when v(fout)={vdd/2} rise=3 td={19.5u*dwell}
+.meas tran p2a when v(fout)={vdd/2} rise=1 td={24.5u*dwell}
+.meas tran p2b when v(fout)={vdd/2} rise=3 td={24.5u*dwell}
 
 * FREQUENCIES (MHz) AND FIGURES
 .meas tran f0_mhz param='2e-6/(z4-z2)'
