@@ -15,6 +15,7 @@ setcs sourcepath = ( $sourcepath '{ROOT}' )
 """
 
 BLOCK_FIGURES = ["id_0", "id_m200", "id_p200", "isum_0", "ichg_0", "ichg_m200", "ichg_p200", "c_vc1"]
+RESISTOR_FIGURES = ["vrd"]
 COMPARATOR_FIGURES = ["vth", "td"]
 LEVELS = ["f_m200", "f_0", "f_p200"]
 CONVERTER_FIGURES = {"f_m200": "fm200", "f_0": "f0_mhz", "f_p200": "fp200"}  # MHz
@@ -51,6 +52,15 @@ def charge_path(blocks):
         raise ValueError(f"capacitance {blocks['c_vc1']:g} F is not positive")
     # I0 is the charge current at IP - IN = 0
     return {"I0": blocks["ichg_0"] - gain * blocks["id_0"], "GAIN": gain, "C": blocks["c_vc1"]}
+
+
+def delay_resistor(blocks, figures):
+    if blocks["ichg_0"] <= 0.0:
+        raise ValueError(f"charge current {blocks['ichg_0']:g} A is not positive")
+    resistance = figures["vrd"] / blocks["ichg_0"]
+    if resistance <= 0.0:
+        raise ValueError(f"delay resistor {resistance:g} Ohm is not positive")
+    return {"RD": resistance}
 
 
 def comparator(figures):
@@ -116,6 +126,11 @@ def main():
         block_figures = finish(start_ngspice(blocks, workdir), blocks, workdir, BLOCK_FIGURES)
         parameters = {**transconductor(block_figures), **charge_path(block_figures)}
 
+        resistor = write_deck(DECKS / "rd.sp", workdir, includes)
+        resistor_figures = finish(start_ngspice(resistor, workdir), resistor, workdir,
+                                  RESISTOR_FIGURES)
+        parameters.update(delay_resistor(block_figures, resistor_figures))
+
         # the fast ramp at VC1 takes the zero-input slope
         slope = block_figures["ichg_0"] / block_figures["c_vc1"]
         comp = write_deck(DECKS / "comp.sp", workdir, includes + [f".param slope={slope:.6e}"])
@@ -137,6 +152,7 @@ def main():
     print(f"c_pf = {parameters['C'] * 1e12:.5f}")
     print(f"vth_v = {parameters['VTH']:.5f}")
     print(f"td_ns = {parameters['TD'] * 1e9:.4f}")
+    print(f"rd_ohm = {parameters['RD']:.1f}")
     for level in LEVELS:
         print(f"{level}_mhz = {transistors[level] / 1e6:.5f}")
         print(f"model_{level}_mhz = {model['model_' + level] / 1e6:.5f}")

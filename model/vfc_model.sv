@@ -9,7 +9,8 @@ module vfc_model #(
     parameter real GAIN = 1.0,      // charge path gain dIchg/d(IP - IN)
     parameter real C    = 2.8e-12,  // capacitance at VC1, F
     parameter real VTH  = 0.9,      // comparator threshold, V
-    parameter real TD   = 10.0e-9   // comparator and latch delay, s
+    parameter real TD   = 10.0e-9,  // comparator and latch delay, s
+    parameter real RD   = 0.0       // resistor in series with each capacitor, Ohm
 ) (
     input  wire VDD,
     input  wire VSS,
@@ -37,21 +38,23 @@ module vfc_model #(
     endfunction
 
     // RELAXATION
-    // Each half-period charges one capacitor from 0 V to VTH, then the comparator and
-    // latch take TD to swap capacitors. The charge is integrated across input changes,
-    // and while the charge current is zero or below no edge is scheduled and the
-    // capacitor holds. EN low stops the oscillator at once, with FOUT low and both
-    // capacitors empty.
+    // Each half-period charges one capacitor from empty until the charge over C plus the
+    // drop Ichg RD across its series resistor reaches VTH, then the comparator and latch
+    // take TD to swap capacitors. The charge is integrated across input changes, and
+    // while the charge current is zero or below no edge is scheduled and the capacitor
+    // holds. EN low stops the oscillator at once, with FOUT low and both capacitors empty.
     logic q;
     logic alarm;                    // the latest timer has run out
     realtime due;                   // when the latest timer runs out, in ns
     real charge, current, since;
 
     // A timer left behind by an input change still runs out, but at a time other than due,
-    // so it is ignored. The times are compared to the 1 ps precision, and a charge a hair
-    // below VTH may give a zero delay.
+    // so it is ignored. The times are compared to the 1 ps precision. A charge a hair below
+    // its target gives a zero delay, and so does a target already passed, which a rising
+    // input can cause through the drop across RD.
     /* verilator lint_off ZERODLY */
     task automatic arm(input real delay_ns);
+        if (delay_ns < 0.0) delay_ns = 0.0;
         alarm = 1'b0;
         due = $realtime + delay_ns;
         fork
@@ -73,7 +76,7 @@ module vfc_model #(
                 current = charge_current(VINP - VINN);
                 since = $realtime;
                 if (current > 0.0) begin
-                    arm((C * VTH - charge) / current * 1.0e9);
+                    arm((C * (VTH - current * RD) - charge) / current * 1.0e9);
                     @(VINP or VINN or negedge EN or posedge alarm);
                 end else begin
                     due = -1.0;

@@ -5,14 +5,15 @@ module vfc_counter_tb;
 
     // MODEL AT TT
     // From the model bench at tt (signoff sim signoff/vfc.toml model --corner tt)
-    localparam real GM   = 21.183e-6;
+    localparam real GM   = 21.058e-6;
     localparam real VOS  = 0.0;
-    localparam real IS2  = 9.9522e-6;
-    localparam real I0   = 10.205e-6;
-    localparam real GAIN = 0.98440;
-    localparam real C    = 2.7453e-12;
+    localparam real IS2  = 9.9581e-6;
+    localparam real I0   = 10.202e-6;
+    localparam real GAIN = 0.98461;
+    localparam real C    = 2.7406e-12;
     localparam real VTH  = 0.91389;
-    localparam real TD   = 6.9222e-9;
+    localparam real TD   = 6.9232e-9;
+    localparam real RD   = 2516.2;
 
     localparam real I0_STARVED = 9.0e-6;    // below GAIN * IS2, no charge current at -0.6 V
     localparam real VCM = 0.9;
@@ -39,14 +40,16 @@ module vfc_counter_tb;
 
     // DEVICES
     vfc_model #(
-        .GM(GM), .VOS(VOS), .IS2(IS2), .I0(I0), .GAIN(GAIN), .C(C), .VTH(VTH), .TD(TD)
+        .GM(GM), .VOS(VOS), .IS2(IS2), .I0(I0), .GAIN(GAIN), .C(C), .VTH(VTH), .TD(TD),
+        .RD(RD)
     ) model (
         .VDD(1'b1), .VSS(1'b0), .VINP(vinp), .VINN(vinn), .IREF(1'b1), .VREF(1'b1),
         .EN(en), .FOUT(model_fout)
     );
 
     vfc_model #(
-        .GM(GM), .VOS(VOS), .IS2(IS2), .I0(I0_STARVED), .GAIN(GAIN), .C(C), .VTH(VTH), .TD(TD)
+        .GM(GM), .VOS(VOS), .IS2(IS2), .I0(I0_STARVED), .GAIN(GAIN), .C(C), .VTH(VTH), .TD(TD),
+        .RD(RD)
     ) starved_model (
         .VDD(1'b1), .VSS(1'b0), .VINP(vinp), .VINN(vinn), .IREF(1'b1), .VREF(1'b1),
         .EN(en), .FOUT(starved_fout)

@@ -62,6 +62,7 @@ meas tran ichg_p200 avg i(vc1) from=8u to=9u
 print id_0 id_m200 id_p200 isum_0 ichg_0 ichg_m200 ichg_p200
 
 * capacitance at VC1 with C1 idle, at zero input
+* RD1 in series lowers the reading by (2 pi f RD1 C1)^2, about 0.2% at 1 MHz.
 alter vsel dc = 1
 ac lin 1 1meg 1meg
 .include benches/measure/capacitance.inc

@@ -11,6 +11,7 @@ module vfc_model_tb;
     parameter real C    = 2.8e-12;
     parameter real VTH  = 0.9;
     parameter real TD   = 10.0e-9;
+    parameter real RD   = 0.0;
 
     localparam int  PERIODS = 20;
     localparam real WAIT_NS = 1.0e6;   // an input with no edges gives 0 Hz after 1 ms
@@ -21,7 +22,8 @@ module vfc_model_tb;
     wire fout;
 
     vfc_model #(
-        .GM(GM), .VOS(VOS), .IS2(IS2), .I0(I0), .GAIN(GAIN), .C(C), .VTH(VTH), .TD(TD)
+        .GM(GM), .VOS(VOS), .IS2(IS2), .I0(I0), .GAIN(GAIN), .C(C), .VTH(VTH), .TD(TD),
+        .RD(RD)
     ) dut (
         .VDD(1'b1), .VSS(1'b0), .VINP(vinp), .VINN(vinn), .IREF(1'b1), .VREF(1'b1),
         .EN(en), .FOUT(fout)

@@ -117,3 +117,5 @@ What is left comes from the M2/M3 split itself. Halving its spread needs four ti
 - **The model could not stop for EN in Verilator.** It stopped the oscillator from another process with `disable` on a named block, which Verilator does not support, and the next version's `disable fork` cost 622 s of CPU for the counter testbench. Two other forms failed on the way. In Icarus 13 the automatic variables of a `fork ... join_none` child are shared between calls, so a ticket carried by each timer was overwritten. In Verilator an intra-assignment delay (`x <= #d y`) holds up its process. Each timer is now a `join_none` child that runs out at its own time and counts only if that time is the latest one armed, and every wait of the model also wakes on the falling EN. Icarus and Verilator give the same frequencies to 1 ppm (tests/test_model.py), and Verilator runs the counter testbench in 0.35 s.
 - **A held capacitor was drained below 0 V.** While the charge current was zero or below, the model kept integrating it, so after 1 ms at -0.6 V the first edge came 111 us after the input returned. The charge now stops at zero.
 - **A planted M5 of the wrong threshold flavour stopped the converter.** With M5 in nfet_01v8_lvt the core took its latched state (IP + IN 61 uA, IN near zero) and FOUT never rose, so no row could be measured. M5 drawn at half width in layout/vfc_gm.tcl was tried next, but the generator's smaller device no longer met the hand-drawn wires, and the extracted core gave 220 uA/V. A fault that only crashes a bench or breaks the wiring is not a catch, so the circuit fault that moves a model figure is a slip in the I0 sink of vfc_relax instead (W=3.4 for 4.3): the model bench prints I0 at 7.80 uA in place of 10.21 uA at tt, and the f0 row fails at ss_cold with 1.35 MHz.
+- **The delay resistor read 12% high from the first free ramp (model, tt).** The first deck of the series resistor took the window of its drop from the first rising crossing of 0.2 V at VC1, and the switch-over from Q high to Q low kicked VC1 to 0.52 V within 1 ns, so the window opened on the kick and RD read 2813 Ohm. The window now runs between the last rising crossings of 0.3 and 0.6 V, and the known-answer case tests/cases/series_drop.sp carries a kick of its own. The same deck held C1 empty with Q high, which left C2 charging against the rail for 3 us, and the drop then fell from 29 to 26 mV along the ramp while the charge path recovered (RD 2625 Ohm). C1 is now held by a switch to ground with Q low throughout, and the drop stays at 25.7 mV, as on the converter's own ramp (25.6 mV), so RD reads 2516 Ohm.
+- **The model tests did not start on their own.** `python3 -m unittest tests/test_model.py` stopped at the import of test_measure, which only `unittest discover -s tests` puts on the path. tests/test_model.py now adds tests/ to the path itself.
