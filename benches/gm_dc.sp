@@ -86,6 +86,11 @@ end
 setscale vd_mv
 set wr_vecnames
 wrdata gm_dc_deviation.txt dev_pct
+
+* the bow, from unequal halves, against the S of the cubic
+.include benches/measure/symmetry.inc
+echo bow_pct = $&bow_pct
+echo s_pct = $&s_pct
 .endc
 
 .end

@@ -10,10 +10,10 @@ module vfc_counter_tb;
     localparam real IS2  = 9.9581e-6;
     localparam real I0   = 10.202e-6;
     localparam real GAIN = 0.98461;
-    localparam real C    = 2.7406e-12;
-    localparam real VTH  = 0.91389;
-    localparam real TD   = 6.9232e-9;
-    localparam real RD   = 2516.2;
+    localparam real C    = 2.8757e-12;
+    localparam real VTH  = 0.90208;
+    localparam real TD   = 2.3832e-9;
+    localparam real RD   = 1239.8;
 
     localparam real I0_STARVED = 9.0e-6;    // below GAIN * IS2, no charge current at -0.6 V
     localparam real VCM = 0.9;

@@ -131,5 +131,23 @@ class StaticLevels(unittest.TestCase):
         self.assertIn("failed", log)
 
 
+class Symmetry(unittest.TestCase):
+    def test_bow_and_s(self):
+        figures, _ = run("symmetry_bow_and_s.sp")
+        self.assertAlmostEqual(figures["bow_pct"], 0.1, delta=1e-4)
+        self.assertAlmostEqual(figures["s_pct"], 0.3, delta=1e-4)
+
+    def test_s_alone(self):
+        figures, _ = run("symmetry_s_only.sp")
+        self.assertAlmostEqual(figures["bow_pct"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(figures["s_pct"], 0.077, delta=5e-4)
+
+    def test_missing_curve_fails(self):
+        figures, log = run("symmetry_missing.sp")
+        self.assertNotIn("bow_pct", figures)
+        self.assertNotIn("s_pct", figures)
+        self.assertIn("Error", log)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -780,15 +780,15 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -60 0 0 {name=C1
 model=cap_mim_m3_1
-W=36.7
-L=36.7
+W=37.6
+L=37.6
 MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 -60 0 0 {name=C2
 model=cap_mim_m3_1
-W=36.7
-L=36.7
+W=37.6
+L=37.6
 MF=1
 spiceprefix=X
 }
@@ -1145,14 +1145,14 @@ C {lab_pin.sym} 5560 -700 0 1 {name=l143 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 5530 -640 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1520 -160 0 0 {name=RD1
 W=0.69
-L=4.3
+L=1.55
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_0p69.sym} 1960 -160 0 0 {name=RD2
 W=0.69
-L=4.3
+L=1.55
 model=res_high_po_0p69
 spiceprefix=X
 mult=1

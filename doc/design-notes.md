@@ -85,6 +85,38 @@ Notes met while drawing the cascodes, kept for the next attempt:
 - A lower CA costs tail margin (S falls about 10 mV for each 100 mV) and settling time (113 / 122 / 110 ns on the extracted core, against 95 / 109 / 86).
 - A tenth finger in the M2 rows broke LU.2.1 in Magic's DRC, because the middle fingers lay more than 15 um from the p-well ties at the row ends.
 
+### Room above GB, and a fourth attempt on the schematic
+
+A cascode on M2A whose drain CA sits a fixed step above GB would keep M2's share of the split below a half, as today, without following VDD. gm_dc prints the room for it, IOUTP - GB at +200 mV (`signoff sim signoff/vfc.toml gm_dc --corner ss_cold,tt,ff_hot`, extracted core): 28 / 320 / 596 mV at ss_cold / tt / ff_hot, 14 mV in the worst of 30 ss_cold samples, with IOUTP at 0.813 V and GB at 0.785 V at ss_cold. A cascode needs its step plus its own saturation, about 100 to 150 mV, so at 1.6 V, 0 C and full scale it is short by about 100 mV.
+
+A shorter input diode in vfc_relax gives that room on paper. One lvt PMOS diode of the same 480 um2 at 7.1 uA (operating points at ss_cold) drops 0.788 V at W=60 L=8 (today), 0.663 V at W=120 L=4 and 0.588 V at W=240 L=2. On the schematic it did not work out, in copies of the netlists (not committed):
+
+- The sense devices MSP and MSN must keep the diode's length, because the lvt PMOS threshold depends strongly on L. A W=240 L=2 diode with a W=240 L=4 sense put IP + IN 17% low, and W=120 L=4 with a W=120 L=8 sense 15% high, with the tail loop at its rail.
+- At L=4 the sense's output resistance lets IP + IN move -4.7 %/V of supply, and Gm moves about -1.3 times that. K drift was 5.6 / 7.5 / 3.4 %/V with a PMOS follower holding CA above GB, and 3.3 / 5.3 %/V at tt / ss_cold with the sense at W=144 L=8. Shorter mirror devices would also widen the f0 spread.
+- A PMOS follower on GB does not track M6's NMOS Vgs across corners. CA - GB came out at 58 / 90 / -9 mV, and at ss_cold and +200 mV M6 kept about 50 mV of Vds. With a step of +56 mV the offset over 30 samples was 4.62 mV, no better than today's schematic (4.53 mV with the same seeds).
+
+The same runs showed that the offset follows the ratio of M3's current to M4's, which sets the cross-coupled pair's loop gain, rather than the split alone. Offset per 1 mV of threshold shift on one device, or per 1% on one 2Is source, at tt on the schematic:
+
+| Core | I3 / I4 | M3A (mV/mV) | M4A (mV/mV) | 2Is source (mV/%) |
+|---|---|---|---|---|
+| today | 0.918 | 1.26 | 3.88 | 3.45 |
+| output cascodes, MSP and MSN W=60 | 1.028 | 2.65 | 5.42 | 5.04 |
+| output cascodes, MSP and MSN W=64 | 0.906 | 1.04 | 3.65 | 3.22 |
+
+Raising CA above GB lowers M3's share only about 1.3% per 100 mV, because M2 and M3 have about 620 nS of output conductance at 5 uA. Holding IP + IN about 6% below 2Is does the same without any room, so the fourth attempt put the output cascodes back as drawn before (CA 0.12 to 0.14 V below GB) and widened MSP and MSN to W=64. On the schematic (each with `--schematic`):
+
+| Figure | Fourth attempt | Today's schematic | Limit |
+|---|---|---|---|
+| K drift, k_drift (%/V) | 1.82 / 2.92 / 0.07 | 16.97 / 18.30 / 14.81 | at most 2 |
+| Offset sigma, gm_offset, 30 samples at tt (mV) | 4.23 | 4.53 | at most 5 |
+| Nonlinearity, gm_dc (%FS) | 0.214 / 0.261 / 0.167 | 0.212 / 0.206 / 0.194 | at most 0.3 |
+| Nonlinearity, 30 samples at tt (%FS) | 0.214 to 0.656, 19 above 0.3 | 0.218 to 0.534, 16 above | at most 0.3 |
+| Settling, gm_step at ss_cold (ns) | 103 | 88 | at most 140 |
+| Tail margin, worst of 20 ss_cold samples (mV) | 116 | | at least 50 |
+| f0 after start-up, 20 ss_cold samples (MHz) | 1.717 to 1.871 | | 1.5 to 2.5 |
+
+ss_cold still misses. The sense's drain NS is referenced to VSS, so its source-drain voltage follows VDD, and between 1.6 and 1.95 V at ss_cold the ratio of sense to diode moves 0.66% even at L=20, while Gm moves about -2% for each 1% of IP + IN. A self-cascoded sense (MSP W=60 L=12 over a W=60 L=4 device) gave 2.04 %/V at ss_cold. So the row is not shown out of reach: output cascodes, a sense at a lower ratio and a cascode on the sense's drains come close on the schematic, at the cost of the per-sample nonlinearity and of a redrawn core, whose offset on the extracted layout was not run. None of it is built, and the row stays open with its best figure of 16.8 / 17.5 / 14.6 %/V on the kept design. The datasheet gives K at 1.6 and 1.95 V at each corner, so that the host can correct for it.
+
 ## Nonlinearity over mismatch (gm_nonlinearity_mismatch)
 
 The row holds gm_dc to 0.3 %FS in each of 30 samples at tt on the extracted core. It stays open after three attempts. The kept design runs from 0.206 to 0.506 %FS with 14 samples above 0.3 (`signoff sim signoff/vfc.toml gm_dc --corner tt --samples 30`), against 0.208 to 0.529 with 18 above before.
@@ -94,6 +126,27 @@ The row holds gm_dc to 0.3 %FS in each of 30 samples at tt on the extracted core
 - **CA lowered and M2 to M4 enlarged (schematic, not kept).** With the cascodes and the new replica, MPH at W=3 in place of 10 lowered CA and the nominal DA - DC to about -1.3 mV, and the worst of 30 samples fell from 0.364 to 0.325 %FS (4 and 1 above 0.3), while the worst ss_cold tail margin of 20 samples fell from 66 to 56 mV. M2 to M4 at twice the width, with the cascodes but before the new replica, gave 0.337 %FS (4 above, against 0.383 and 7) and a differential step of 145 ns at ss_cold, against 140.
 
 What is left comes from the M2/M3 split itself. Halving its spread needs four times the area of M2 to M4, and the gate load on GA then breaks the settling row, unless the split is made insensitive in another way (an in-core error amplifier on DA, DB and DC would act on IP + IN, which is not where the spread is).
+
+### Why no sizing of this core meets the row with the offset and settling rows
+
+gm_dc now splits each deviation curve into its even part (bow_pct, a bow that comes from halves that differ) and its odd part (s_pct, the S of the transconductor's cubic). Over the 30 CI samples at tt (`signoff sim signoff/vfc.toml gm_dc --corner tt --samples 30`, extracted core):
+
+| Figure | Nominal | 30 samples |
+|---|---|---|
+| nonlinearity_pct | 0.216 | 0.206 to 0.506, 14 above 0.3 |
+| s_pct, odd part | 0.208 | 0.184 to 0.234, sigma 0.014 |
+| bow_pct, even part | 0.010 | 0.019 to 0.396, sigma 0.103 |
+| DA - DC at zero input (mV) | 3.28 | 1.86 to 4.28 |
+
+The S shape hardly moves. Every sample's figure is the S plus two thirds of the bow within 0.035 %FS (the bow peaks at zero input, the S near +-115 mV, where a parabola through the ends has two thirds of its peak), and the nonlinearity follows the bow with a correlation of 0.98, while it follows DA - DC at zero input with only 0.43. So the spread is an asymmetry of the two halves. The group runs above put it in the split of M1A's and M1B's currents between M2 and M3 on each side: with M2A/M3A dividing in another ratio than M2B/M3B, part of the triode devices' common current, which bends evenly with the input, appears in IP - IN.
+
+For every sample to stay within 0.3 %FS, the bow must stay below about (0.3 - 0.21) x 3/2 = 0.14 %FS, against 0.396 in the worst of 30, so its spread must shrink about 2.8 times. The split's mismatch goes as (gm/Id) A_VT / sqrt(W L) of M2 and M3, and the differential settling, set by the gates on GA, goes as C_GA / gm, that is as W L / ((gm/Id) Id). Eliminating the area at a fixed current gives a settling time that goes as (gm/Id) / (sigma^2 Id). Three ways out, each with its cost:
+
+- Area alone, at today's gm/Id of about 21 /V (an operating point of one W=30 L=2 unit at 5 uA, tt): 2.8^2 = 8 times the area of M2 to M4, and 8 times the GA load. Twice the width already took the differential step to 145 ns at ss_cold against 140.
+- Lower gm/Id at a smaller area: 2.8 times lower gm/Id (about 8 /V, near 0.25 V of overdrive) and an eighth of the area keep the settling. But M4's Vgs mismatch goes into Vds1 unscaled by gm/Id, so its offset term grows as 1/sqrt(W L), from 1.80 mV (offset budget above) to about 5 mV, which alone takes the offset past the specification's 5 mV. The 0.25 V of overdrive also raises GA and GB, where GB already sits at 0.785 V at ss_cold and full scale.
+- More current in M2 to M4: 2.8^2 = 8 times Is, far beyond the converter's 120 uA.
+
+So in this core the per-sample row trades directly against the offset or the settling row. It stays open, with its three attempts recorded above and the best figure of 0.506 %FS.
 
 ## Relaxation core
 
