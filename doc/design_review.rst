@@ -233,6 +233,76 @@ R3.1 to R3.5 came from runs of the first three milestones on a clean clone, outs
      - standby, which prints the IREF pin's voltage.
      - Met: the pin sits at 0.756 / 0.783 / 0.724 V at tt / ss_cold / ff_hot in power-down.
 
+Findings of the fourth review: the converter's static linearity
+----------------------------------------------------------------
+
+R4.1 to R4.3 came from runs of milestone four on a clean clone, outside CI. DR26 to DR31 came from reading the plan for the delay compensation against the netlists, the model bench's block figures and the crossings file. Figures in the status column come from ``signoff sim`` runs of the named bench on the present converter (vfc_gm extracted, the other blocks from their schematics), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 18 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R4.1
+     - The converter bench read its zero level 2 to 4.5 us after EN, while the bias that EN starts was still settling (0.19% at tt, 0.22% at ff_hot), and the drift bench read f0 early in the same way.
+     - serious for the figures
+     - The vfc bench holds zero input for 8 us and reads it from 5.5 us, every later level 1.5 us after its step. The drift bench reads its low supply 5 us after EN and its high supply 3 us after the step, over eight periods each. A deck parameter dwell scales every level's time.
+     - vfc and drift in CI; the same benches with ``--at dwell=2`` once.
+     - Met. With twice the dwell (``signoff sim signoff/vfc.toml vfc --corner tt --at dwell=1,2``, and drift likewise) every frequency agrees within 0.05% (design notes, "Static linearity").
+   * - R4.2
+     - Nine levels deviated from the endpoint line by 0.75 / 0.73 / 0.72 %FS, a bow from a loop delay of 8.0 / 9.0 / 7.4 ns, against 0.216 / 0.209 / 0.197 for the transconductor.
+     - serious for the product
+     - A faster comparator (loop delay near 2.4 ns on the model bench) and RD1 and RD2 of res_high_po in series with the capacitors, C re-centred.
+     - vfc_static at every corner (row function_static, at most 0.3 %FS), once at the six crossings.
+     - Met at the locked corners: 0.229 / 0.241 / 0.185 %FS, residual delay +0.19 / +0.71 / -0.04 ns. Missed at two crossings (table below), listed in signoff/pending.
+   * - R4.3
+     - The two open project rows had no written limit.
+     - moderate
+     - Each analysed with figures from runs (design notes, "Gain against supply" and "Nonlinearity over mismatch").
+     - gm_dc prints IOUTP, GB and their difference at full scale, and the bow and S parts of the deviation.
+     - The per-sample nonlinearity trades directly against the offset or the settling row, and carries its three attempts as out_of_reach. The supply drift is not shown out of reach: a fourth attempt on the schematic came within 2.92 %/V and needs a redrawn core, so its row stays open.
+   * - DR26
+     - Rd sized for half the capacitor would reverse the bow and push K to 5.29 MHz/V at ff_cold_caplow.
+     - serious
+     - Rd from the measured delay and C on the capacitor's side: RD1 and RD2 are res_high_po W=0.69 L=1.55, 1.24 kOhm at tt by the model bench, for 2.4 ns of comparator delay.
+     - vfc_static, which prints the residual delay of a fit.
+     - Met. Residual delay +0.19 / +0.71 / -0.04 ns at tt / ss_cold / ff_hot. An Rd of 2.52 kOhm (W=0.69 L=4.3) with the new comparator left -3.1 / -3.4 / -3.7 ns and 0.40 / 0.39 / 0.52 %FS.
+   * - DR27
+     - Rd C follows the poly and MIM corners and td the MOS corner, supply and temperature, so they part at the crossings.
+     - serious
+     - td shortened from 6.9 to 2.4 ns (comparator and latch on the model bench, tt), so the part Rd cannot follow shrank with it.
+     - vfc_static at ss_cold_caplow and ff_hot_caphigh with ``make crossings``.
+     - Residual delay +1.89 ns at ss_cold_caplow (0.330 %FS, missed) and -1.72 ns at ff_hot_caphigh (0.283 %FS, met), against +4.75 and -1.35 ns with the old comparator.
+   * - DR28
+     - The model kept the whole delay while the transistors lost it, so model_agreement would fail by about 3.8% at +200 mV.
+     - serious
+     - RD is a model parameter, measured as the drop across RD1 on a free ramp of C1 divided by the zero-input charge current, and the half-period is C Vth / Ichg + td - RD C.
+     - Model bench at every corner (row model_agreement); known-answer tests in tests/test_model.py.
+     - Met: 0.48% at tt (``signoff sim signoff/vfc.toml model --corner tt``) with RD 1240 Ohm; every corner in CI.
+   * - DR29
+     - One analysis had been offered for two rows, and the input stage's own drop was not analysed.
+     - serious
+     - Each row has its own analysis. gm_dc prints the room above the splitters' drains, and the bow and S parts of the deviation.
+     - gm_dc at ss_cold (room 28 mV at +200 mV) and over 30 tt samples.
+     - Done (design notes). A shorter relax input diode gives 125 to 200 mV more room on paper, but its sense then drifts with supply.
+   * - DR30
+     - K rises about twice as fast as f0 when the delay goes, so re-centring with I0 would leave K at 4.99 MHz/V at ff_cold_caplow.
+     - moderate
+     - C1 and C2 grew from 36.7 to 37.6 um squares (5% more), I0 unchanged.
+     - vfc at the six crossings.
+     - Met: K 3.33 to 4.77 MHz/V and f0 1.76 to 2.21 MHz at the crossings; K 4.01 / 3.53 / 4.44 and f0 1.968 / 1.740 / 2.217 MHz at the locked corners.
+   * - DR31
+     - A fixed Rd removes only a quarter of the slow range's delay.
+     - moderate
+     - RD1 sits between VC1 and the capacitor, so a second section can be added between RD1 and C1T with a switch across it (design notes, "Static linearity").
+     - vfc_static with RANGE high.
+     - Not built (slow-sensor range). The 0.3 %FS figure holds for the fast range only.
+
 Crossings
 ---------
 

@@ -19,8 +19,8 @@ RUNS = Path("build/signoff/plots")
 DOC = ROOT / "doc"
 SOURCE = "vfc_gm from its extracted layout, other blocks from schematics"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-INPUTS_MV = (-200, -100, 0, 100, 200)
-LEVELS = ("fm200", "fm100", "f0_mhz", "fp100", "fp200")
+INPUTS_MV = (-200, -150, -100, -50, 0, 50, 100, 150, 200)
+LEVELS = ("fm200", "fm150", "fm100", "fm050", "f0_mhz", "fp050", "fp100", "fp150", "fp200")
 
 
 class PlotError(Exception):
@@ -47,7 +47,7 @@ def corner_labels():
 # BENCH RUNS
 def simulate(bench, corner):
     out = RUNS / f"{bench}.{corner}"
-    # Each run is the nominal corner on one core, since two runs go at once.
+    # Each run is the nominal corner on one core, since three runs go at once.
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
                "--samples", "0", "-j", "1", "--out", str(out)]
     try:
@@ -101,11 +101,11 @@ def table(path, names):
 
 
 def run_all():
-    jobs = [("vfc", corner) for corner in CORNERS]
+    jobs = [("vfc_static", corner) for corner in CORNERS]
     jobs += [("gm_dc", corner) for corner in CORNERS]
     jobs.append(("startup", "ss_cold"))
     folders = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         futures = [pool.submit(simulate, bench, corner) for bench, corner in jobs]
         for (bench, corner), future in zip(jobs, futures):
             command, result, folder = future.result()
@@ -143,12 +143,37 @@ def render(figure):
 def frequency_plot(folders, labels):
     figure, axes = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
-        printed = figures(folders["vfc", corner], LEVELS)
+        printed = figures(folders["vfc_static", corner], LEVELS)
         axes.plot(INPUTS_MV, [printed[name] for name in LEVELS], marker="o", label=labels[corner])
-    axes.set_xticks(INPUTS_MV)
-    label_input_axes(axes, "FOUT frequency (MHz)", "Output frequency, bench vfc")
+    axes.set_xticks(INPUTS_MV[::2])
+    label_input_axes(axes, "FOUT frequency (MHz)", "Output frequency, bench vfc_static")
     figure.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.2)
-    caption(figure, "vfc", CORNERS)
+    caption(figure, "vfc_static", CORNERS)
+    return render(figure)
+
+
+def static_deviation_plot(folders, labels):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        folder = folders["vfc_static", corner]
+        printed = figures(folder, [*LEVELS, "linearity_pct"])
+        first, last = printed[LEVELS[0]], printed[LEVELS[-1]]
+        span = last - first
+        line = [first + span * index / (len(LEVELS) - 1) for index in range(len(LEVELS))]
+        deviation = [100 * (printed[name] - value) / abs(span) for name, value in zip(LEVELS, line)]
+
+        # the plotted points must give the bench's own figure
+        worst = max(abs(value) for value in deviation)
+        if abs(worst - printed["linearity_pct"]) > 0.01 * printed["linearity_pct"] + 1e-4:
+            raise PlotError(f"{folder}: worst deviation {worst:.4f} against the printed "
+                            f"{printed['linearity_pct']:.4f} %FS")
+        axes.plot(INPUTS_MV, deviation, marker="o", label=f"{labels[corner]}, worst {worst:.3f} %FS")
+    axes.axhline(0, color="0.5", linewidth=0.8)
+    axes.set_xticks(INPUTS_MV[::2])
+    label_input_axes(axes, "Deviation from endpoint line (%FS)",
+                     "Converter deviation from its endpoint line, bench vfc_static")
+    figure.subplots_adjust(left=0.13, right=0.97, top=0.92, bottom=0.2)
+    caption(figure, "vfc_static", CORNERS)
     return render(figure)
 
 
@@ -210,6 +235,7 @@ def main():
         folders = run_all()
         pictures = {
             "frequency.png": frequency_plot(folders, labels),
+            "static_deviation.png": static_deviation_plot(folders, labels),
             "gm_deviation.png": deviation_plot(folders, labels),
             "startup.png": startup_plot(folders, labels),
         }
