@@ -16,7 +16,8 @@ vinp inp_s 0 0.9
 vinn inn_s 0 0.9
 ven en 0 pwl(0 0 0.5u 0 0.501u {vlow} {10u*dwell} {vlow} {10u*dwell+1u} {vhigh})
 
-.tran 2n {18u*dwell}
+* Steps of at most 1 ns: with 2 ns, single periods came out 2.5 ns short at random.
+.tran 1n {20u*dwell} 0 1n
 
 .meas tran low_a when v(fout)={vlow/2} rise=1 td={5.5u*dwell}
 .meas tran low_b when v(fout)={vlow/2} rise=9 td={5.5u*dwell}

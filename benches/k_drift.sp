@@ -12,7 +12,8 @@ vinp inp_s 0 pwl(0 0.8 9u 0.8 9.001u 1.0 20u 1.0 20.001u 0.8)
 vinn inn_s 0 pwl(0 1.0 9u 1.0 9.001u 0.8 20u 0.8 20.001u 1.0)
 ven en 0 pwl(0 0 0.1u 0 0.101u 1.6 13u 1.6 14u 1.95)
 
-.tran 2n 26u
+* Steps of at most 1 ns: with 2 ns, single periods came out 2.5 ns short at random.
+.tran 1n 26u 0 1n
 
 .meas tran low_m_a when v(fout)=0.8 rise=1 td=5.6u
 .meas tran low_m_b when v(fout)=0.8 rise=3 td=5.6u

@@ -19,7 +19,8 @@ vinn inn_s 0 pwl(0 0.9 {8u*dwell} 0.9 {8u*dwell+1n} 1.0 {13u*dwell} 1.0 {13u*dwe
 + {18u*dwell} 0.95 {18u*dwell+1n} 0.85 {23u*dwell} 0.85 {23u*dwell+1n} 0.8)
 ven en 0 pwl(0 0 0.5u 0 0.501u {vdd})
 
-.tran 2n {28u*dwell}
+* Steps of at most 1 ns: with 2 ns, single periods came out 2.5 ns short at random.
+.tran 1n {28u*dwell} 0 1n
 
 * FIGURES
 .include benches/measure/levels.inc

@@ -25,7 +25,8 @@ vd vd 0 pwl(0 -0.2 {16u*dwell} -0.2 {16u*dwell+1n} -0.15
 einp inp_s 0 vol='0.9+v(vd)/2'
 einn inn_s 0 vol='0.9-v(vd)/2'
 
-.tran 2n {96u*dwell}
+* Steps of at most 1 ns: with 2 ns, single periods came out 2.5 ns short at random.
+.tran 1n {96u*dwell} 0 1n
 
 * FIGURES
 .include benches/measure/static_levels.inc

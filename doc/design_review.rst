@@ -21,7 +21,7 @@ Findings of the plan
      - serious
      - M5 is nfet_01v8 against lvt M1C, so their threshold difference cancels most of the rise of Vovb with temperature. K is centred near 4.0 MHz/V.
      - gm_dc, gm_step, gm_loop_ac, startup and vfc at six crossings (table below), run once outside CI with ``make crossings``.
-     - Met at every crossing: K 3.25 (ss_hot_caphigh) to 4.73 MHz/V (ff_cold_caplow), f0 1.74 to 2.22 MHz. No crossing needed a mend, so none is kept as a CI row.
+     - Met at every crossing: K 3.25 (ss_hot_caphigh) to 4.73 MHz/V (ff_cold_caplow), f0 1.74 to 2.22 MHz. No crossing needed a mend, so none is kept as a CI row. With the delay compensation and C re-centred (R4.2), K runs from 3.33 to 4.77 MHz/V and f0 from 1.76 to 2.21 MHz (crossings table).
    * - DR2
      - The tail's ratio error is amplified into Gm and S (I1C = 8 Is + Ib - Itail). At ss_cold S sat at the tail's knee.
      - serious
@@ -45,7 +45,7 @@ Findings of the plan
      - moderate
      - C Vth = I0 (1 - 2 td f0) / (2 f0); C and I0 are set from the tt run.
      - vfc bench at tt, f0 within 3% of 2.05 MHz.
-     - f0 1.975 MHz at tt (3.7% low), K 3.92 MHz/V. The slower comparator of S4 took 1.5% off f0.
+     - Replaced by DR30: with the delay cancelled, C Vth = I0 / (2 f0), and C1 and C2 are 37.6 um squares. f0 1.968 MHz and K 4.01 MHz/V at tt.
    * - DR6
      - Small IP/IN mirrors in the relax core widen the f0 spread.
      - moderate
@@ -75,7 +75,7 @@ Findings of the plan
      - moderate
      - 0.02 mm2 for the converter, 0.006 mm2 for the drawn core.
      - Area of the drawn core in the datasheet, and an estimate of the rest.
-     - The drawn core is 10,700 um2 (LVS figure vfc_gm.area_um2), inside the 0.011 mm2 target of DR16. The undrawn blocks are estimated at 28,800 um2 (``python3 scripts/area_estimate.py 10700``, their device area scaled by the core's ratio of drawn to gate area), about 0.040 mm2 for the converter, which misses the 0.025 mm2 target and stands in signoff/pending.
+     - The drawn core is 10,700 um2 (LVS figure vfc_gm.area_um2), inside the 0.011 mm2 target of DR16. The undrawn blocks are estimated at 35,000 um2 (``python3 scripts/area_estimate.py 10700``, their device area scaled by the core's ratio of drawn to gate area), about 0.046 mm2 for the converter, which misses the 0.025 mm2 target and stands in signoff/pending.
    * - R2.1
      - The 50 mV common-mode step cannot show that the slow tail loop is stable: it barely disturbs IP + IN, so a poorly damped loop would pass.
      - moderate
@@ -131,7 +131,7 @@ Findings of the plans for the corners, the drawn core, the model and the counter
      - moderate
      - The core targets 0.011 mm2 and the converter 0.025 mm2.
      - The core's area from LVS, and the estimate of the rest in the datasheet.
-     - Core met: 10,700 um2 (102.0 x 104.7 um), from ``signoff run signoff/vfc_gm.toml``. The converter's estimate, about 0.040 mm2, misses its 0.025 mm2 target (DR10).
+     - Core met: 10,700 um2 (102.0 x 104.7 um), from ``signoff run signoff/vfc_gm.toml``. The converter's estimate, about 0.046 mm2 with the enlarged tail-loop sense and the larger C1 and C2, misses its 0.025 mm2 target (DR10).
    * - DR17
      - The CPU budget left out rows added since the plan, and a crossing added as a corner of signoff/vfc.toml would run every row that has no corners list.
      - moderate
@@ -259,7 +259,7 @@ R4.1 to R4.3 came from runs of milestone four on a clean clone, outside CI. DR26
      - serious for the product
      - A faster comparator (loop delay near 2.4 ns on the model bench) and RD1 and RD2 of res_high_po in series with the capacitors, C re-centred.
      - vfc_static at every corner (row function_static, at most 0.3 %FS), once at the six crossings.
-     - Met at the locked corners: 0.229 / 0.241 / 0.185 %FS, residual delay +0.19 / +0.71 / -0.04 ns. Missed at two crossings (table below), listed in signoff/pending.
+     - Met at the locked corners: 0.219 / 0.240 / 0.196 %FS, residual delay +0.23 / +0.73 / -0.06 ns. Missed at one crossing, ss_cold_caplow (0.329 %FS, table below), listed in signoff/pending.
    * - R4.3
      - The two open project rows had no written limit.
      - moderate
@@ -271,19 +271,19 @@ R4.1 to R4.3 came from runs of milestone four on a clean clone, outside CI. DR26
      - serious
      - Rd from the measured delay and C on the capacitor's side: RD1 and RD2 are res_high_po W=0.69 L=1.55, 1.24 kOhm at tt by the model bench, for 2.4 ns of comparator delay.
      - vfc_static, which prints the residual delay of a fit.
-     - Met. Residual delay +0.19 / +0.71 / -0.04 ns at tt / ss_cold / ff_hot. An Rd of 2.52 kOhm (W=0.69 L=4.3) with the new comparator left -3.1 / -3.4 / -3.7 ns and 0.40 / 0.39 / 0.52 %FS.
+     - Met. Residual delay +0.23 / +0.73 / -0.06 ns at tt / ss_cold / ff_hot. An Rd of 2.52 kOhm (W=0.69 L=4.3) with the new comparator left -3.1 / -3.4 / -3.7 ns and 0.40 / 0.39 / 0.52 %FS.
    * - DR27
      - Rd C follows the poly and MIM corners and td the MOS corner, supply and temperature, so they part at the crossings.
      - serious
      - td shortened from 6.9 to 2.4 ns (comparator and latch on the model bench, tt), so the part Rd cannot follow shrank with it.
      - vfc_static at ss_cold_caplow and ff_hot_caphigh with ``make crossings``.
-     - Residual delay +1.89 ns at ss_cold_caplow (0.330 %FS, missed) and -1.72 ns at ff_hot_caphigh (0.283 %FS, met), against +4.75 and -1.35 ns with the old comparator.
+     - Residual delay +1.92 ns at ss_cold_caplow (0.329 %FS, missed) and -1.72 ns at ff_hot_caphigh (0.283 %FS, met), against +4.75 and -1.35 ns with the old comparator.
    * - DR28
      - The model kept the whole delay while the transistors lost it, so model_agreement would fail by about 3.8% at +200 mV.
      - serious
      - RD is a model parameter, measured as the drop across RD1 on a free ramp of C1 divided by the zero-input charge current, and the half-period is C Vth / Ichg + td - RD C.
      - Model bench at every corner (row model_agreement); known-answer tests in tests/test_model.py.
-     - Met: 0.48% at tt (``signoff sim signoff/vfc.toml model --corner tt``) with RD 1240 Ohm; every corner in CI.
+     - Met: 0.47 / 0.61 / 0.39% at tt / ss_cold / ff_hot (``signoff sim signoff/vfc.toml model --corner tt,ss_cold,ff_hot``), with RD 1240 / 1372 / 1099 Ohm; every corner in CI.
    * - DR29
      - One analysis had been offered for two rows, and the input stage's own drop was not analysed.
      - serious
@@ -295,7 +295,7 @@ R4.1 to R4.3 came from runs of milestone four on a clean clone, outside CI. DR26
      - moderate
      - C1 and C2 grew from 36.7 to 37.6 um squares (5% more), I0 unchanged.
      - vfc at the six crossings.
-     - Met: K 3.33 to 4.77 MHz/V and f0 1.76 to 2.21 MHz at the crossings; K 4.01 / 3.53 / 4.44 and f0 1.968 / 1.740 / 2.217 MHz at the locked corners.
+     - Met: K 3.33 to 4.77 MHz/V and f0 1.76 to 2.21 MHz at the crossings; K 4.01 / 3.53 / 4.44 MHz/V and f0 1.968 / 1.740 / 2.217 MHz at the locked corners.
    * - DR31
      - A fixed Rd removes only a quarter of the slow range's delay.
      - moderate
@@ -375,6 +375,56 @@ Run once with ``make crossings`` (``signoff run crossings/crossings.toml``) befo
      - 0.58
      - 0.58
 
+The converter benches were run again at the six crossings on the present converter (faster comparator, RD1 and RD2, C1 and C2 re-centred, settled readings), with ``signoff sim crossings/crossings.toml vfc vfc_static``. gm_dc, gm_step, gm_loop_ac and startup were not run again, since vfc_gm and its load did not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_caphigh
+     - ss_cold_caplow
+     - ff_cold_caplow
+     - ff_cold_caplow_lowsupply
+     - ff_hot_caphigh
+     - ff_hot_lowsupply
+   * - f0 (MHz, 1.5 to 2.5)
+     - 1.763
+     - 2.184
+     - 2.195
+     - 2.182
+     - 1.766
+     - 2.207
+   * - Sensitivity (MHz/V, 3.0 to 5.0)
+     - 3.33
+     - 4.41
+     - 4.77
+     - 4.43
+     - 3.56
+     - 4.17
+   * - Function, five levels (%FS, at most 2)
+     - 0.17
+     - 0.32
+     - 0.25
+     - 0.23
+     - 0.28
+     - 0.14
+   * - Static linearity, nine levels (%FS, at most 0.3)
+     - 0.179
+     - 0.329 (missed)
+     - 0.256
+     - 0.241
+     - 0.283
+     - 0.174
+   * - Residual delay of the fit (ns)
+     - +0.39
+     - +1.92
+     - +0.22
+     - +0.80
+     - -1.72
+     - +0.46
+
+The miss is listed in signoff/pending (crossing_function_static). At ss_cold_caplow the slow transistors lengthen the comparator's delay while the low resistors and capacitors shorten RD C, which leaves 1.92 ns. A first run with 2 ns time steps also read 0.312 %FS at ff_cold_caplow, which the 1 ns steps of the present benches do not repeat (design notes, "Simulation").
+
 Findings of simulation
 ----------------------
 
@@ -411,7 +461,7 @@ Findings of simulation
      - serious
      - The comparator's stage-2 sink M7 runs at a quarter of the tail (W=0.5 L=2), so stage1 falls first and stage2 stays above 1 V in the samples that failed.
      - startup bench, 20 samples at ss_cold in CI (row startup_mismatch) and 100 with ``make mismatch``.
-     - Met: no early edge in 100 samples (mismatch table below). f0 fell by 1.5 to 3% with the slower stage-2 fall.
+     - Met: no early edge in 100 samples (mismatch table below). f0 fell by 1.5 to 3% with the slower stage-2 fall. The faster comparator of R4.2 replaced the weak sink with a detector on VBN, which holds the tail, stage1 and the stage-2 sink at VSS while VBN is low. Over the 20 ss_cold samples (``signoff sim signoff/vfc.toml startup wake --corner ss_cold --samples 20``) start-up took 1.41 to 1.54 us and the wake 1.38 to 1.52 us, with no early edge. The 100-sample start-up run was not repeated for it.
 
 Mismatch runs
 -------------

@@ -1,6 +1,6 @@
 # VFC: voltage-to-frequency converter hard IP on SKY130
 
-The converter turns a differential sensor voltage (+-200 mV at 0.9 V common mode) into a pulse rate of about 2 MHz with 4 MHz/V, from 1.6 to 1.95 V and 0 to 70 C, with no trim. A triode-region transconductor with Vgs compensation converts the input into a current, a two-capacitor relaxation core integrates it against a reference threshold, and an SR latch alternates the capacitors. The transconductor core vfc_gm is drawn in Magic and simulated from its extracted layout; the other blocks are simulated from their schematics. EN low powers the converter down to below 1 uA between readings. A real-number SystemVerilog model of the converter serves chip simulation, and a gated counter turns FOUT into a 12-bit code over 1 ms. doc/datasheet.md lists every figure with its source.
+The converter turns a differential sensor voltage (+-200 mV at 0.9 V common mode) into a pulse rate of about 2 MHz with 4 MHz/V, from 1.6 to 1.95 V and 0 to 70 C, with no trim. A triode-region transconductor with Vgs compensation converts the input into a current, a two-capacitor relaxation core integrates it against a reference threshold, and an SR latch alternates the capacitors. A resistor in series with each capacitor cancels the comparator and latch delay, so the converter stays about as linear as its transconductor. The transconductor core vfc_gm is drawn in Magic and simulated from its extracted layout; the other blocks are simulated from their schematics. EN low powers the converter down to below 1 uA between readings. A real-number SystemVerilog model of the converter serves chip simulation, and a gated counter turns FOUT into a 12-bit code over 1 ms. doc/datasheet.md lists every figure with its source.
 
 ```
 VINP,VINN --> vfc_gm --IOUTP,IOUTN--> vfc_relax --VC1--> vfc_comp(1) --S--> vfc_latch --> FOUT
@@ -16,42 +16,45 @@ From the run that `make test` makes (`signoff run` on signoff/vfc.toml and signo
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Zero-input frequency (vfc) | 1.5 to 2.5 MHz | 1.975 | 1.771 | 2.191 | extracted core, schematic rest | met |
-| Sensitivity (vfc) | 3.0 to 5.0 MHz/V | 3.92 | 3.50 | 4.20 | extracted core, schematic rest | met |
-| Function, deviation from the endpoint line (vfc) | at most 2 %FS | 0.48 | 0.46 | 1.68 | extracted core, schematic rest | met |
-| Supply current, bench reference excluded (vfc) | at most 120 uA | 98.9 | | | extracted core, schematic rest | met |
+| Zero-input frequency (vfc) | 1.5 to 2.5 MHz | 1.968 | 1.740 | 2.217 | extracted core, schematic rest | met |
+| Sensitivity (vfc) | 3.0 to 5.0 MHz/V | 4.01 | 3.53 | 4.44 | extracted core, schematic rest | met |
+| Function, deviation from the endpoint line at five levels (vfc) | at most 2 %FS | 0.20 | 0.23 | 0.21 | extracted core, schematic rest | met |
+| Supply current, bench reference excluded (vfc) | at most 120 uA | 101.0 | | | extracted core, schematic rest | met |
 | Transconductor nonlinearity (gm_dc) | at most 0.3 %FS | 0.216 | 0.209 | 0.197 | extracted core | met |
 | Transconductor offset sigma, 30 samples (gm_offset) | at most 5 mV | 3.34 | | | extracted core | met |
 | Settling to 1% after a differential and a common-mode step (gm_step) | at most 140 ns | 91 | 103 | 83 | extracted core | met |
-| Start-up, each of 20 samples (startup) | at most 5 us | | 1.39 to 1.51 | | extracted core, schematic rest | met |
-| Zero-input frequency after start-up, each of 20 samples (startup) | 1.5 to 2.5 MHz | | 1.67 to 1.87 | | extracted core, schematic rest | met |
-| Supply current with EN low (standby), project rows | at most 0.1 uA at tt, 1 uA at every corner | 0.027 | 0.016 | 0.705 | extracted core, schematic rest | met |
-| Wake after 10 us of power-down, each of 20 samples (wake), project row | at most 5 us | | 1.36 to 1.49 | | extracted core, schematic rest | met |
-| Zero-input frequency after the wake, each of 20 samples (wake), project row | 1.5 to 2.5 MHz | | 1.67 to 1.88 | | extracted core, schematic rest | met |
-| Starved input device's Vds after a wake at +200 / -200 mV, each of 20 samples (wake_p, wake_n), project rows | at least 5 mV | | 29.7 / 29.8 worst | | extracted core, schematic rest | met |
-| First period after a 1 us power-down in mid-period, against f0 (restart), project row | within 5% | 0.46 | 0.27 | 0.25 | extracted core, schematic rest | met |
+| Start-up, each of 20 samples (startup) | at most 5 us | | 1.41 to 1.54 | | extracted core, schematic rest | met |
+| Zero-input frequency after start-up, each of 20 samples (startup) | 1.5 to 2.5 MHz | | 1.63 to 1.83 | | extracted core, schematic rest | met |
+| Static linearity, nine settled levels (vfc_static), project row | at most 0.3 %FS | 0.219 | 0.240 | 0.196 | extracted core, schematic rest | met |
+| Supply current with EN low (standby), project rows | at most 0.1 uA at tt, 1 uA at every corner | 0.027 | 0.016 | 0.716 | extracted core, schematic rest | met |
+| Wake after 10 us of power-down, each of 20 samples (wake), project row | at most 5 us | | 1.38 to 1.52 | | extracted core, schematic rest | met |
+| Zero-input frequency after the wake, each of 20 samples (wake), project row | 1.5 to 2.5 MHz | | 1.64 to 1.84 | | extracted core, schematic rest | met |
+| Starved input device's Vds after a wake at +200 / -200 mV, each of 20 samples (wake_p, wake_n), project rows | at least 5 mV | | 29.6 / 29.8 worst | | extracted core, schematic rest | met |
+| First period after a 1 us power-down in mid-period, against f0 (restart), project row | within 5% | 0.39 | 0.12 | 0.26 | extracted core, schematic rest | met |
 | Transconductor nonlinearity, each of 30 samples (gm_dc), project row | at most 0.3 %FS | 0.206 to 0.506 | | | extracted core | open, signoff/pending |
-| Sensitivity drift over 1.6 to 1.95 V (k_drift), project row | at most 2 %/V | 16.8 | 17.5 | 14.6 | extracted core, schematic rest | open, signoff/pending |
+| Sensitivity drift over 1.6 to 1.95 V (k_drift), project row | at most 2 %/V | 20.1 | 22.0 | 18.0 | extracted core, schematic rest | open, signoff/pending |
 | Tail Vds - Vdsat (gm_dc), project row | at least 50 mV | 135 | 92; 74 worst of 20 samples | 172 | extracted core | met |
 | Tail loop overshoot after a 10% replica step (gm_loop), project row | at most 10% | 0.2 | 1.0 | 1.6 | extracted core | met |
 | Tail loop phase margin (gm_loop_ac), project row | at least 45 degrees | 70 | 75 | 67 | extracted core | met |
-| Starved input device's Vds after full-scale start-up (startup_p, startup_n), project rows | at least 5 mV | 42 | 33; 30 worst of 20 samples | 52 | extracted core, schematic rest | met |
-| Model against transistors at -200, 0 and +200 mV (model) | at most 3% | 0.15 | 0.08 | 0.48 | model from block runs at the corner, extracted core, schematic rest | met |
+| Starved input device's Vds after full-scale start-up (startup_p, startup_n), project rows | at least 5 mV | 41 | 33; 30 worst of 20 samples | 52 | extracted core, schematic rest | met |
+| Model against transistors at -200, 0 and +200 mV (model) | at most 3% | 0.47 | 0.61 | 0.39 | model from block runs at the corner, extracted core, schematic rest | met |
 | Counter testbench around the model, failed checks (counter) | 0 | 0 | | | model, RTL in Icarus | met |
 | Counter outputs unknown after reset (counter) | 0 | 0 | | | RTL in Icarus | met |
 | Counter setup slack at slow and fast, 5% derate (flow) | at least 0 ns | 47.08 | | | routed counter, sky130hd | met |
 | Counter hold slack at slow and fast, 5% derate (flow) | at least 0 ns | 0.211 | | | routed counter, sky130hd | met |
 | Counter routing, antenna and DRC violations (flow) | 0 | 0 | | | routed counter, sky130hd | met |
 
-The drawn core is 10,700 um2 (102.0 x 104.7 um, LVS figure of `signoff run signoff/vfc_gm.toml`), clean in KLayout's and Magic's DRC and matched by LVS; Magic extracts 1.62 pF of wiring and well capacitance in it. Antenna and density rules were not run. The undrawn blocks are estimated at 28,800 um2 by scaling their device area with the core's ratio of drawn to gate area (`python3 scripts/area_estimate.py 10700`), about 0.040 mm2 for the converter against the 0.025 mm2 budget; this estimate stands in signoff/pending until the blocks are drawn.
+The drawn core is 10,700 um2 (102.0 x 104.7 um, LVS figure of `signoff run signoff/vfc_gm.toml`), clean in KLayout's and Magic's DRC and matched by LVS; Magic extracts 1.62 pF of wiring and well capacitance in it. Antenna and density rules were not run. The undrawn blocks are estimated at 35,000 um2 by scaling their device area with the core's ratio of drawn to gate area (`python3 scripts/area_estimate.py 10700`), about 0.046 mm2 for the converter against the 0.025 mm2 budget; this estimate stands in signoff/pending until the blocks are drawn.
 
-Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.216 worst). The zero-input frequency's supply drift, measured 50 mV either side of each corner's own supply, is 2.36 / 3.68 / 1.57 %/V against 2 %/V, missed at tt and ss_cold. Since EN now also starts the bias, the drift bench and the zero level of the converter bench read f0 2 us after enable, while it still settles: at ff_hot f0 reads 2.1907 MHz there and 2.1815 MHz 11 us after enable (a copy of the vfc deck with the input held at zero, run once outside CI, extracted core and schematic rest), and the function row at ff_hot went from 0.73 to 1.68 %FS. The slow part of that settling is not traced yet.
+Every converter level is read once the converter has settled, the zero level 5 us after EN and every later level 1.5 us after its step; with twice the dwell the frequencies agree within 0.025% (doc/design-notes.md, "Static linearity"). The static linearity row (nine levels, bench vfc_static) holds the converter near its transconductor's 0.2 %FS: the comparators' delay fell from 6.9 to 2.4 ns at tt (model bench), and RD1 and RD2 cancel what is left, with a residual delay of +0.23 / +0.73 / -0.06 ns at tt / ss_cold / ff_hot by vfc_static's fit.
 
-Power-down draws 0.027 uA at tt (CI, bench standby), and a 1 ms reading with its wake takes about 178 nJ from the supply at tt, from the CI supply current and the wake time of `signoff sim signoff/vfc.toml wake --corner tt --samples 0` (extracted core, schematic rest, doc/datasheet.md). Two project rows stay open after three recorded attempts each (doc/design-notes.md): the nonlinearity of each of 30 tt samples, whose spread comes from the M2/M3 split, and K's drift with supply. Output cascodes in vfc_gm brought the drift to 0.4 to 1.7 %/V (bench k_drift, extracted core with the cascodes drawn), but raised the offset over the 30 CI samples to 5.13 mV (bench gm_offset, same core), so the core keeps its earlier drawing.
+Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.216 worst). The zero-input frequency's supply drift, measured 50 mV either side of each corner's own supply, is 2.14 / 4.31 / 0.82 %/V against 2 %/V, missed at tt and ss_cold (`signoff sim signoff/vfc.toml drift --corner tt,ss_cold,ff_hot`). The faster comparator's threshold follows the supply more than the old one's (design notes), which also raised K's drift.
+
+Power-down draws 0.027 uA at tt (CI, bench standby), and a 1 ms reading with its wake takes about 182 nJ from the supply at tt, from the CI supply current and the wake time of `signoff sim signoff/vfc.toml wake --corner tt --samples 0` (extracted core, schematic rest, doc/datasheet.md). Two project rows stay open (doc/design-notes.md). The nonlinearity of each of 30 tt samples carries its three attempts as out_of_reach: its spread is a bow from the M2/M3 split, and shrinking it costs the offset or the settling row. K's drift with supply (now 20.1 / 22.0 / 18.0 %/V) is not shown out of reach: output cascodes with a lower sense ratio came to 1.82 / 2.92 / 0.07 %/V on the schematic, and need a redrawn core.
 
 The offset is 3.34 mV over the 30 CI samples and 3.41 mV over 100 (`signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100`). The core did not change for it. The devices added to vfc_bias come ahead of vfc_gm in the testbench, so every sample drew new values, and the same core gave 4.35 mV over 100 samples before. The offset budget by device group is in doc/design-notes.md.
 
-Outside CI, `make crossings` runs gm_dc, gm_step, gm_loop_ac, startup and vfc at six crossings of the ranges, and `make mismatch` runs 100 samples of startup and gm_offset, and 30 of gm_dc and of the offset budget. Their figures are in doc/design_review.rst. The crossings were last run before power-down, when every one met the specification's limits (K 3.25 to 4.73 MHz/V).
+Outside CI, `make crossings` runs gm_dc, gm_step, gm_loop_ac, startup, vfc and vfc_static at six crossings of the ranges, and `make mismatch` runs 100 samples of startup and gm_offset, and 30 of gm_dc and of the offset budget. Their figures are in doc/design_review.rst. vfc and vfc_static were run again at the crossings on the present converter (`signoff sim crossings/crossings.toml vfc vfc_static`): K runs from 3.33 to 4.77 MHz/V and f0 from 1.76 to 2.21 MHz, and the static linearity misses 0.3 %FS at one crossing, 0.329 at ss_cold_caplow, which stands in signoff/pending. The core's benches were last run at the crossings before power-down, when every one met the specification's limits.
 
 Four planted faults are [[fault]] entries of signoff/vfc.toml and signoff/vfc_gm.toml, and each is caught: tests/faults/sense_one_side.patch (common-mode sense on one side, nonlinearity row), tests/faults/i0_sink_width.patch (the I0 sink drawn W=3.4 for 4.3, which moves the model's I0, f0 row at ss_cold), tests/faults/no_deep_nwell.patch (the core drawn without its deep n-well, LVS) and tests/faults/counter_one_sync_stage.patch (the edge detector reading the first synchroniser stage, an exact case of the counter testbench).
 
@@ -66,7 +69,7 @@ Four planted faults are [[fault]] entries of signoff/vfc.toml and signoff/vfc_gm
 | `make mismatch` | Outside CI: 100 samples of startup at ss_cold and of gm_offset at tt, 30 of gm_dc and of the offset budget by device group at tt, written to build/mismatch/ |
 | `make layout-png` | Renders doc/vfc_gm_layout.png from the drawn core with KLayout's Python |
 | `make flow` | Runs the counter through the stock OpenROAD flow into build/flow/ and prints its slack and violations |
-| `make plots` | Installs matplotlib if missing, runs vfc, gm_dc and startup through `signoff sim` and writes the datasheet's plots to doc/ |
+| `make plots` | Installs matplotlib if missing, runs vfc_static, gm_dc and startup through `signoff sim` and writes the datasheet's plots to doc/ |
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of signoff/vfc.toml at its corners and samples, and the drawn core's DRC, LVS and extracted nonlinearity in signoff/vfc_gm.toml; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending. It also needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, python3, the sky130A kit under PDK_ROOT (default /opt/pdk), and OpenROAD with Yosys and the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow). `.ci/run` installs missing Debian packages, stops if OpenROAD or its flow scripts are missing, and calls `make test`.
 
@@ -110,6 +113,6 @@ The core is drawn with M1A, M1B and M1C in a two-row common centroid (A B C over
 
 EN low powers the converter down. vfc_bias opens MSW between RF and VBN, so the IREF diode keeps its current, and pulls VBN and VBNC to VSS and VBP and VBPC to VDD. vfc_relax pulls VCM to VSS through MPD, so the tail loop wakes from the cold-start state. The VBP branch MN1 sits under the lvt cascode MN1C, whose gate is the IREF pin, so its current does not follow VDD and the branch still starts alone.
 
-vfc_relax mirrors IP and IN from lvt diodes, adds I0 (4.3/4 of the 10 uA bias unit) and steers Ichg = I0 + IP - IN into C1 (Q low) or C2 (Q high), each a 36.7 um square cap_mim_m3_1. The comparators are two-stage with an lvt NMOS pair, a 5 uA tail and a 1.25 uA second-stage sink, so that their outputs stay low while the bias starts. The latch is NOR-based and reset-dominant, with EN low forcing Q low, and it also resolves S and R high together to reset.
+vfc_relax mirrors IP and IN from lvt diodes, adds I0 (4.3/4 of the 10 uA bias unit) and steers Ichg = I0 + IP - IN into C1 (Q low) or C2 (Q high), each a 37.6 um square cap_mim_m3_1 behind its own series resistor RD1 or RD2 (res_high_po, 1.24 kOhm at tt). When charging starts the comparator's node steps up by Ichg RD, so the threshold comes RD C earlier at every current, which cancels the loop delay of about 2.4 ns. The comparators are two-stage with a small lvt NMOS pair whose tail starves while the input is far below VREF, and a second stage whose pull-down runs through a 12 uA sink. A detector on VBN holds both stages at VSS while the bias is off or starting, so their outputs stay low then. The latch is NOR-based and reset-dominant, with EN low forcing Q low, and it also resolves S and R high together to reset.
 
 Findings of the review and of simulation are in doc/design_review.rst, and failures met while building in doc/design-notes.md. Only vfc_gm is drawn; the rest of the converter is simulated from its schematics.

@@ -48,7 +48,7 @@ Halving M2 to M4 cost offset: 4.96 mV over the 30 CI samples and 4.35 mV over 10
 
 - **k_drift read K 4% high at 1.6 V (first bench).** The first version measured -200 mV from 2.4 us after EN, before the tail loop had settled from the start, and read 3.82 MHz/V at 1.6 V and tt where the converter bench at a fixed 1.6 V gives 3.65. Each level is now measured from 2 us after its input step and the first from 5 us after EN, and the bench agrees with vfc at both supplies within 0.1%.
 
-- **Function row at ff_hot rose from 0.73 to 1.68 %FS (vfc, CI).** EN now also starts the bias, and the converter bench reads its zero level 2 to 4.5 us after EN. At ff_hot f0 reads 2.1907 MHz there and 2.1815 MHz 11 us after EN (a copy of the deck with the input held at zero), while VCM has settled within 3 mV by 2.5 us. The slower part is not traced. The row is still met, and the bench was left as it is. The f0 drift stretch row (drift bench, also read soon after EN) is now missed at tt and ss_cold, probably for the same reason (not checked).
+- **Function row at ff_hot rose from 0.73 to 1.68 %FS (vfc, CI).** EN now also starts the bias, and the converter bench reads its zero level 2 to 4.5 us after EN. At ff_hot f0 reads 2.1907 MHz there and 2.1815 MHz 11 us after EN (a copy of the deck with the input held at zero), while VCM has settled within 3 mV by 2.5 us. The slower part is not traced. The row is still met, and the bench was left as it is. The f0 drift stretch row (drift bench, also read soon after EN) is now missed at tt and ss_cold, probably for the same reason (not checked). Both benches now read settled levels ("Static linearity" below), and the function row reads 0.21 %FS at ff_hot.
 
 ## Offset budget
 
@@ -152,22 +152,23 @@ So in this core the per-sample row trades directly against the offset or the set
 
 The converter is held to its transconductor's linearity by two measures: a comparator fast enough that little delay is left, and a resistor in series with each timing capacitor that cancels what is. Figures are from vfc_static (nine levels from -200 to +200 mV, each read over eight periods once settled), with vfc_gm extracted and the other blocks from their schematics.
 
-- **Readings taken before the converter had settled (vfc, drift).** Since EN also starts the bias, the converter bench read its zero level 2 to 4.5 us after EN, while f0 still moved by 0.19% at tt and 0.22% at ff_hot, and the drift bench read f0 early in the same way. The vfc bench now holds zero input for 8 us and reads it from 5.5 us, and reads each later level 1.5 us after its step. The drift bench reads its low supply from 5.5 us and its high supply 3 us after the step, over eight periods each. A deck parameter dwell scales every level's time, and twice the dwell gives the same frequencies (table below). With the old comparator the settled drift bench read 0.17 %/V at tt, against 2.36 %/V read early, so that stretch figure had been an artefact of the early reading. With the new comparator it reads 2.13 %/V at tt, just over the 2 %/V stretch figure.
+- **Readings taken before the converter had settled (vfc, drift).** Since EN also starts the bias, the converter bench read its zero level 2 to 4.5 us after EN, while f0 still moved by 0.19% at tt and 0.22% at ff_hot, and the drift bench read f0 early in the same way. The vfc bench now holds zero input for 8 us and reads it from 5.5 us, and reads each later level 1.5 us after its step. The drift bench reads its low supply from 5.5 us and its high supply 3 us after the step, over eight periods each. A deck parameter dwell scales every level's time, and twice the dwell gives the same frequencies (table below). With the old comparator the settled drift bench read 0.17 %/V at tt, against 2.36 %/V read early, so that stretch figure had been an artefact of the early reading. With the new comparator it reads 2.14 / 4.31 / 0.82 %/V at tt / ss_cold / ff_hot (`signoff sim signoff/vfc.toml drift --corner tt,ss_cold,ff_hot`), and K's drift rose from 16.8 / 17.5 / 14.6 to 20.1 / 22.0 / 18.0 %/V (k_drift, CI), because the new comparator's threshold follows the supply (below). The first CI run of the lengthened drift bench ran out of transient at ss_cold, where eight periods at 1.74 MHz from 13 us passed its 18 us end, so it now runs to 20 us.
 - **A bow of 0.75 %FS from the loop delay (vfc_static, old comparator).** Traced edge by edge at tt and zero input (transient of the converter, saving the comparator's internal nodes): after VC1 crossed 0.9 V, stage1 of the comparator swung from 0.23 V up to about 1.45 V on its 5 uA tail, stage2 fell through half supply 10.0 ns later on its 1.25 uA sink, S followed at 10.2 ns, Q at 10.6 ns and the steering inverter at 10.7 ns. The latch and the steering took 0.5 ns, and the comparator the rest.
 - **The comparator now.** The input pair (nfet_01v8_lvt W=2 L=0.5) and its mirror (pfet_01v8_lvt W=0.7 L=0.35) are small, so stage1 carries little capacitance. The tail M5 (W=4.6 L=0.5) gives about 20 uA when the pair balances, but while VC1 sits far below VREF the mirror side is off, stage1 rests near VSS and the tail starves, so each comparator averages about 3.5 uA at zero input. The second stage is an inverter whose pull-down M10 runs through a 12 uA sink M7, so stage2 draws nothing while stage1 is low and falls fast once it trips. A detector (M11, M12) turns on while VBN is low, in power-down and while the bias starts, and holds the tail, stage1 and the sink at VSS through minimum switches, so OUT stays low. This replaces the earlier race between the first stage and a weak stage-2 sink. The model bench reads a delay of 2.38 / 2.92 / 2.06 ns at tt / ss_cold / ff_hot against 6.92 / 7.28 / 6.52 before, and the converter draws 101.0 uA at tt against 98.9.
-- **Rd sized from the fit, not from the comparator alone.** RD1 and RD2 (res_high_po) sit between VC1 or VC2, where the comparator, the steering switch and the discharge switch connect, and the capacitor's top plate. With W=0.69 L=4.3 (2.52 kOhm at tt on the model bench) and the new comparator, the fit left -3.1 / -3.4 / -3.7 ns at tt / ss_cold / ff_hot, and 0.40 / 0.39 / 0.52 %FS. The delay the fit sees (3.8 / 5.2 / 1.7 ns) is longer than the comparator's own and spreads more across corners. The rest was not traced; the charge path's even bend and the comparator's delay at other slopes would both look like it. L=1.55 (1.24 kOhm at tt) splits the spread and leaves +0.19 / +0.71 / -0.04 ns and 0.229 / 0.241 / 0.185 %FS. The discharge switch now empties the capacitor through RD1, with an Rd C near 3.6 ns against a half-period of 128 ns at 3.9 MHz.
+- **Rd sized from the fit, not from the comparator alone.** RD1 and RD2 (res_high_po) sit between VC1 or VC2, where the comparator, the steering switch and the discharge switch connect, and the capacitor's top plate. With W=0.69 L=4.3 (2.52 kOhm at tt on the model bench) and the new comparator, the fit left -3.1 / -3.4 / -3.7 ns at tt / ss_cold / ff_hot, and 0.40 / 0.39 / 0.52 %FS. The delay the fit sees (3.8 / 5.2 / 1.7 ns) is longer than the comparator's own and spreads more across corners. The rest was not traced; the charge path's even bend and the comparator's delay at other slopes would both look like it. L=1.55 (1.24 kOhm at tt) splits the spread and leaves +0.23 / +0.73 / -0.06 ns and 0.219 / 0.240 / 0.196 %FS. The discharge switch now empties the capacitor through RD1, with an Rd C near 3.6 ns against a half-period of 128 ns at 3.9 MHz.
 - **Re-centring.** Removing the delay raised f0 and K (f0 2.09 MHz and K 4.32 MHz/V at tt with the new comparator and the long RD). C1 and C2 grew from 36.7 to 37.6 um squares, 5% more, with I0 unchanged, because K moves about twice as fast as f0. f0 is now 1.968 / 1.740 / 2.217 MHz and K 4.01 / 3.53 / 4.44 MHz/V at tt / ss_cold / ff_hot (vfc), and K at ff_cold_caplow is 4.77 MHz/V.
-- **Crossings.** The residual delay moves with the MOS corner against the poly and MIM corners: +1.89 ns at ss_cold_caplow and -1.72 ns at ff_hot_caphigh (`signoff sim crossings/crossings.toml vfc vfc_static`). ss_cold_caplow reads 0.330 %FS and ff_cold_caplow 0.312 %FS, where gm_dc read 0.260 at the last crossings run, so both are listed in signoff/pending. The other four crossings read 0.177 to 0.283 %FS.
-- **Another comparator, not kept.** A second version with a pfet_01v8 mirror at L=0.15 and a 15 uA tail read 2.14 / 2.95 / 1.63 ns on the model bench and cut the standby current at ff_hot from 0.72 to 0.23 uA, but its delay spread more across corners. With the same RD it read 0.206 / 0.237 / 0.740 %FS, with +2.24 ns left at ff_hot and -9.3 ns at ff_hot_caphigh, so the first version was kept.
+- **Crossings.** The residual delay moves with the MOS corner against the poly and MIM corners: +1.92 ns at ss_cold_caplow and -1.72 ns at ff_hot_caphigh (`signoff sim crossings/crossings.toml vfc vfc_static`). ss_cold_caplow reads 0.329 %FS and is listed in signoff/pending. The other five crossings read 0.174 to 0.283 %FS.
+- **Another comparator, not kept.** A second version mirrored its stage-2 sink from M1's current through a copy branch, with a pfet_01v8 mirror at L=0.15 and a 15 uA tail. Its threshold moved under 1 mV/V of supply, it read 2.14 / 2.95 / 1.63 ns on the model bench, and it cut the standby current at ff_hot from 0.72 to 0.23 uA. But its delay spread more across corners, and at ff_hot the level at +100 mV stood 0.74 %FS off the line. With the same RD it read 0.206 / 0.237 / 0.740 %FS on vfc_static, with +2.24 ns left at ff_hot and -9.3 ns at ff_hot_caphigh, so the first version was kept. The bump at +100 mV was not traced.
+- **Comparators tried on the way (model bench and scratch converter decks at tt).** A plain CMOS inverter as stage 2 gave 2.3 ns, but its trip point did not follow stage1's balance, and the threshold moved about 9 mV/V of supply and spread from 0.876 to 0.904 V across corners. Long tail and sink devices (W=8 L=2) let the starved tail recover every cycle and kicked VBN by 15.8 mV peak to peak, and the start-up bench's VBP settling never finished in 11 of 20 samples; L=0.5 at the same ratios brought the kick to 1.8 mV. A stage 1 with cross-coupled loads (hysteresis) took 10.8 ns, a resistor between stage1 and the mirror left too little gain (6.6 ns), and feedback from OUT to stage2 slowed OUT by loading it. The kept comparator has one known weakness: at ss_cold stage1 crosses the trip at only 0.75 to 0.85 V, near the threshold of the switch M10 above the sink, so its threshold moves about 23 mV/V between 1.6 and 1.7 V.
 - **Noise of Rd.** A .noise run of one res_high_po W=0.69 L=4.3 alone at tt (a scratch deck) gave 6.50 nV/sqrt(Hz), against 6.51 from 4kTR at its 2.56 kOhm, so the kit's poly resistor makes its thermal noise in ngspice. No .noise run of the converter was made.
 - **The slow range.** At a quarter of the current the comparator's delay grows about four times, while RD C does not. RD1 is placed so that a second res_high_po section of about three times its value can go between RD1 and C1T, with an NMOS switch across it that is closed in the fast range. The switch's on-resistance then adds to RD1 in the fast range, so RD1 is shortened by that much. Keeping the comparators at full bias in the slow range would keep one RD, but the slow range's supply-current row leaves little room for it.
 
 | Bench, tt | Figure | dwell 1 | dwell 2 |
 |---|---|---|---|
-| vfc | f0 (MHz) | 1.9678 | 1.9678 |
+| vfc | f0 (MHz) | 1.9680 | 1.9680 |
 | vfc | at -200 / -100 mV (MHz) | 1.1650 / 1.5632 | 1.1650 / 1.5632 |
-| vfc | at +100 / +200 mV (MHz) | 2.3725 / 2.7707 | 2.3725 / 2.7700 |
-| drift | f0 at 1.75 / 1.85 V (MHz) | 1.9655 / 1.9697 | 1.9655 / 1.9697 |
+| vfc | at +100 / +200 mV (MHz) | 2.3725 / 2.7709 | 2.3725 / 2.7702 |
+| drift | f0 at 1.75 / 1.85 V (MHz) | 1.9657 / 1.9699 | 1.9656 / 1.9699 |
 
 The largest difference is 0.025%, at +200 mV (`signoff sim signoff/vfc.toml vfc drift --corner tt --at dwell=1,2`).
 
@@ -186,6 +187,8 @@ The largest difference is 0.025%, at +200 mV (`signoff sim signoff/vfc.toml vfc 
 ## Simulation
 
 - **False FOUT edges.** The trapezoidal rule rang on the latch outputs and crossed the FOUT threshold, and at the default reltol a single time step could flip the latch with S at 17 mV. Every bench runs with Gear integration and reltol 1e-4 (`[spice]` in signoff/vfc.toml). With these settings the same samples give regular periods.
+
+- **Periods 2.5 ns short at random (vfc_static, ff_hot).** The first plots of vfc_static showed one level at ff_hot (-100 mV) 0.24 %FS off its neighbours. A scratch deck holding -100 mV at ff_hot printed every period: with the default 2 ns limit on the time step, periods of 562.3 ns and 564.9 ns alternated irregularly, and with 1 ns or 0.5 ns every period read 564.8 ns. The comparator's fast edge was being placed on a coarse step. The converter benches (vfc, vfc_static, drift, k_drift) now run with 1 ns steps at most, which was also faster (60 s against about 150 s for that deck).
 
 ## Model
 
