@@ -48,7 +48,7 @@ The drawn core is 10,700 um2 (102.0 x 104.7 um, LVS figure of `signoff run signo
 
 Every converter level is read once the converter has settled, the zero level 5 us after EN and every later level 1.5 us after its step; with twice the dwell the frequencies agree within 0.025% (doc/design-notes.md, "Static linearity"). The static linearity row (nine levels, bench vfc_static) holds the converter near its transconductor's 0.2 %FS: the comparators' delay fell from 6.9 to 2.4 ns at tt (model bench), and RD1 and RD2 cancel what is left, with a residual delay of +0.23 / +0.73 / -0.06 ns at tt / ss_cold / ff_hot by vfc_static's fit.
 
-Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.216 worst). The zero-input frequency's supply drift, measured 50 mV either side of each corner's own supply, is 2.14 / 4.31 / 0.82 %/V against 2 %/V, missed at tt and ss_cold (`signoff sim signoff/vfc.toml drift --corner tt,ss_cold,ff_hot`). The faster comparator's threshold follows the supply more than the old one's (design notes), which also raised K's drift.
+Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.216 worst). The zero-input frequency's supply drift, measured 50 mV either side of each corner's own supply, is 2.14 / 4.31 / 0.82 %/V against 2 %/V, missed at tt and ss_cold (CI, bench drift). The faster comparator's threshold follows the supply more than the old one's (design notes), which also raised K's drift.
 
 Power-down draws 0.027 uA at tt (CI, bench standby), and a 1 ms reading with its wake takes about 182 nJ from the supply at tt, from the CI supply current and the wake time of `signoff sim signoff/vfc.toml wake --corner tt --samples 0` (extracted core, schematic rest, doc/datasheet.md). Two project rows stay open (doc/design-notes.md). The nonlinearity of each of 30 tt samples carries its three attempts as out_of_reach: its spread is a bow from the M2/M3 split, and shrinking it costs the offset or the settling row. K's drift with supply (now 20.1 / 22.0 / 18.0 %/V) is not shown out of reach: output cascodes with a lower sense ratio came to 1.82 / 2.92 / 0.07 %/V on the schematic, and need a redrawn core.
 

@@ -61,7 +61,7 @@ Source: vfc_gm is its extracted layout (Magic, capacitance only), and vfc_bias, 
 | f0 after start-up, each of 20 samples (MHz) | 1.5 to 2.5 | | 1.63 to 1.83 | | CI, bench startup |
 | Model against transistors, worst at -200, 0 and +200 mV (%) | at most 3 | 0.47 | 0.61 | 0.39 | CI, bench model |
 | Transconductor nonlinearity, stretch (%FS) | at most 0.1 | 0.216 | 0.209 | 0.197 | CI, bench gm_dc; missed |
-| f0 supply drift, 50 mV either side of the corner's supply (%/V) | at most 2, stretch | 2.14 | 4.31 | 0.82 | bench drift (`signoff sim`); missed at tt and ss_cold |
+| f0 supply drift, 50 mV either side of the corner's supply (%/V) | at most 2, stretch | 2.14 | 4.31 | 0.82 | CI, bench drift; missed at tt and ss_cold |
 
 Project rows, also judged in CI:
 
