@@ -46,7 +46,7 @@ From the run that `make test` makes (`signoff run` on signoff/vfc.toml and signo
 
 The drawn core is 10,700 um2 (102.0 x 104.7 um, LVS figure of `signoff run signoff/vfc_gm.toml`), clean in KLayout's and Magic's DRC and matched by LVS; Magic extracts 1.62 pF of wiring and well capacitance in it. Antenna and density rules were not run. The undrawn blocks are estimated at 35,000 um2 by scaling their device area with the core's ratio of drawn to gate area (`python3 scripts/area_estimate.py 10700`), about 0.046 mm2 for the converter against the 0.025 mm2 budget; this estimate stands in signoff/pending until the blocks are drawn.
 
-Every converter level is read once the converter has settled, the zero level 5 us after EN and every later level 1.5 us after its step; with twice the dwell the frequencies agree within 0.025% (doc/design-notes.md, "Static linearity"). The static linearity row (nine levels, bench vfc_static) holds the converter near its transconductor's 0.2 %FS: the comparators' delay fell from 6.9 to 2.4 ns at tt (model bench), and RD1 and RD2 cancel what is left, with a residual delay of +0.23 / +0.73 / -0.06 ns at tt / ss_cold / ff_hot by vfc_static's fit.
+Every converter level is read once the converter has settled, the zero level 5 us after EN and every later level 1.5 us after its step; with twice the dwell the frequencies agree within 0.025% (doc/design-notes.md, "Static linearity"). The static linearity row (nine levels, bench vfc_static) holds the converter near its transconductor's 0.2 %FS: the comparators' delay fell from 6.9 to 2.4 ns at tt (model bench, CI), and RD1 and RD2 cancel what is left, with a residual delay of +0.23 / +0.73 / -0.06 ns at tt / ss_cold / ff_hot by vfc_static's fit (CI, extracted core and schematic rest).
 
 Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.216 worst). The zero-input frequency's supply drift, measured 50 mV either side of each corner's own supply, is 2.14 / 4.31 / 0.82 %/V against 2 %/V, missed at tt and ss_cold (CI, bench drift). The faster comparator's threshold follows the supply more than the old one's (design notes), which also raised K's drift.
 

@@ -154,7 +154,7 @@ The converter is held to its transconductor's linearity by two measures: a compa
 
 - **Readings taken before the converter had settled (vfc, drift).** Since EN also starts the bias, the converter bench read its zero level 2 to 4.5 us after EN, while f0 still moved by 0.19% at tt and 0.22% at ff_hot, and the drift bench read f0 early in the same way. The vfc bench now holds zero input for 8 us and reads it from 5.5 us, and reads each later level 1.5 us after its step. The drift bench reads its low supply from 5.5 us and its high supply 3 us after the step, over eight periods each. A deck parameter dwell scales every level's time, and twice the dwell gives the same frequencies (table below). With the old comparator the settled drift bench read 0.17 %/V at tt, against 2.36 %/V read early, so that stretch figure had been an artefact of the early reading. With the new comparator it reads 2.14 / 4.31 / 0.82 %/V at tt / ss_cold / ff_hot (`signoff sim signoff/vfc.toml drift --corner tt,ss_cold,ff_hot`), and K's drift rose from 16.8 / 17.5 / 14.6 to 20.1 / 22.0 / 18.0 %/V (k_drift, CI), because the new comparator's threshold follows the supply (below). The first CI run of the lengthened drift bench ran out of transient at ss_cold, where eight periods at 1.74 MHz from 13 us passed its 18 us end, so it now runs to 20 us.
 - **A bow of 0.75 %FS from the loop delay (vfc_static, old comparator).** Traced edge by edge at tt and zero input (transient of the converter, saving the comparator's internal nodes): after VC1 crossed 0.9 V, stage1 of the comparator swung from 0.23 V up to about 1.45 V on its 5 uA tail, stage2 fell through half supply 10.0 ns later on its 1.25 uA sink, S followed at 10.2 ns, Q at 10.6 ns and the steering inverter at 10.7 ns. The latch and the steering took 0.5 ns, and the comparator the rest.
-- **The comparator now.** The input pair (nfet_01v8_lvt W=2 L=0.5) and its mirror (pfet_01v8_lvt W=0.7 L=0.35) are small, so stage1 carries little capacitance. The tail M5 (W=4.6 L=0.5) gives about 20 uA when the pair balances, but while VC1 sits far below VREF the mirror side is off, stage1 rests near VSS and the tail starves, so each comparator averages about 3.5 uA at zero input. The second stage is an inverter whose pull-down M10 runs through a 12 uA sink M7, so stage2 draws nothing while stage1 is low and falls fast once it trips. A detector (M11, M12) turns on while VBN is low, in power-down and while the bias starts, and holds the tail, stage1 and the sink at VSS through minimum switches, so OUT stays low. This replaces the earlier race between the first stage and a weak stage-2 sink. The model bench reads a delay of 2.38 / 2.92 / 2.06 ns at tt / ss_cold / ff_hot against 6.92 / 7.28 / 6.52 before, and the converter draws 101.0 uA at tt against 98.9.
+- **The comparator now.** The input pair (nfet_01v8_lvt W=2 L=0.5) and its mirror (pfet_01v8_lvt W=0.7 L=0.35) are small, so stage1 carries little capacitance. The tail M5 (W=4.6 L=0.5) gives about 20 uA when the pair balances, but while VC1 sits far below VREF the mirror side is off, stage1 rests near VSS and the tail starves, so each comparator averages about 3.5 uA at zero input. The second stage is an inverter whose pull-down M10 runs through a 12 uA sink M7, so stage2 draws nothing while stage1 is low and falls fast once it trips. A detector (M11, M12) turns on while VBN is low, in power-down and while the bias starts, and holds the tail, stage1 and the sink at VSS through minimum switches, so OUT stays low. This replaces the earlier race between the first stage and a weak stage-2 sink. The model bench (CI) reads a delay of 2.38 / 2.95 / 2.07 ns at tt / ss_cold / ff_hot against 6.92 / 7.28 / 6.52 before, and the converter draws 101.0 uA at tt against 98.9.
 - **Rd sized from the fit, not from the comparator alone.** RD1 and RD2 (res_high_po) sit between VC1 or VC2, where the comparator, the steering switch and the discharge switch connect, and the capacitor's top plate. With W=0.69 L=4.3 (2.52 kOhm at tt on the model bench) and the new comparator, the fit left -3.1 / -3.4 / -3.7 ns at tt / ss_cold / ff_hot, and 0.40 / 0.39 / 0.52 %FS. The delay the fit sees (3.8 / 5.2 / 1.7 ns) is longer than the comparator's own and spreads more across corners. The rest was not traced; the charge path's even bend and the comparator's delay at other slopes would both look like it. L=1.55 (1.24 kOhm at tt) splits the spread and leaves +0.23 / +0.73 / -0.06 ns and 0.219 / 0.240 / 0.196 %FS. The discharge switch now empties the capacitor through RD1, with an Rd C near 3.6 ns against a half-period of 128 ns at 3.9 MHz. A scratch run at ff_hot and +450 mV (3.90 MHz) found C1's top plate at 1.06 to 1.11 mV each time its charge began.
 - **Re-centring.** Removing the delay raised f0 and K (f0 2.09 MHz and K 4.32 MHz/V at tt with the new comparator and the long RD). C1 and C2 grew from 36.7 to 37.6 um squares, 5% more, with I0 unchanged, because K moves about twice as fast as f0. f0 is now 1.968 / 1.740 / 2.217 MHz and K 4.01 / 3.53 / 4.44 MHz/V at tt / ss_cold / ff_hot (vfc), and K at ff_cold_caplow is 4.77 MHz/V.
 - **Crossings.** The residual delay moves with the MOS corner against the poly and MIM corners: +1.92 ns at ss_cold_caplow and -1.72 ns at ff_hot_caphigh (`signoff sim crossings/crossings.toml vfc vfc_static`). ss_cold_caplow reads 0.329 %FS and is listed in signoff/pending. The other five crossings read 0.174 to 0.283 %FS.
@@ -169,8 +169,11 @@ The converter is held to its transconductor's linearity by two measures: a compa
 | vfc | at -200 / -100 mV (MHz) | 1.1650 / 1.5632 | 1.1650 / 1.5632 |
 | vfc | at +100 / +200 mV (MHz) | 2.3725 / 2.7709 | 2.3725 / 2.7702 |
 | drift | f0 at 1.75 / 1.85 V (MHz) | 1.9657 / 1.9699 | 1.9656 / 1.9699 |
+| vfc_static | at -200 / 0 / +200 mV (MHz) | 1.1650 / 1.9680 / 2.7703 | 1.1650 / 1.9680 / 2.7702 |
+| vfc_static | linearity_pct (%FS), delay_ns (ns) | 0.219, +0.23 | 0.222, +0.26 |
+| k_drift | K at 1.6 / 1.95 V (MHz/V) | 3.8519 / 4.1333 | 3.8511 / 4.1334 |
 
-The largest difference is 0.025%, at +200 mV (`signoff sim signoff/vfc.toml vfc drift --corner tt --at dwell=1,2`).
+The largest difference in a frequency is 0.025%, at +200 mV (`signoff sim signoff/vfc.toml vfc drift --corner tt --at dwell=1,2`, `signoff sim signoff/vfc.toml vfc_static --corner tt --at dwell=2` against CI). k_drift has no dwell parameter, so a copy of its CI deck with every time doubled was run once (a scratch deck, not committed).
 
 ## Relaxation core
 
