@@ -173,7 +173,9 @@ N 0 -1100 900 -1100 {lab=VDD}
 N 900 -1100 1200 -1100 {lab=VDD}
 N 1200 -1100 1420 -1100 {lab=VDD}
 N 1420 -1100 2400 -1100 {lab=VDD}
-N 2400 -1010 2400 -440 {lab=TB}
+N 2400 -1010 2400 -970 {lab=pt}
+N 2400 -940 2430 -940 {lab=VDD}
+N 2400 -910 2400 -440 {lab=TB}
 N 2400 -440 2400 -300 {lab=TB}
 N 1640 -300 2400 -300 {lab=TB}
 N 1280 -460 1420 -460 {lab=S}
@@ -214,7 +216,8 @@ C {ipin.sym} 0 -380 0 0 {name=p7 lab=VCM}
 C {ipin.sym} -200 -1100 0 0 {name=p8 lab=VBN}
 C {ipin.sym} -200 -1060 0 0 {name=p9 lab=VBNC}
 C {ipin.sym} -200 -1020 0 0 {name=p10 lab=VBP}
-C {ipin.sym} -200 -980 0 0 {name=p11 lab=VBPC}
+C {ipin.sym} -200 -980 0 0 {name=p11 lab=VBPCF}
+C {ipin.sym} -200 -940 0 0 {name=p12 lab=VBPCS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 -540 0 0 {name=M1A
 W=12
 L=3
@@ -452,7 +455,7 @@ C {lab_pin.sym} 1450 -540 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1450 -1040 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1450 -940 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 -1040 0 0 {name=l7 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1380 -940 0 0 {name=l8 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1380 -940 0 0 {name=l8 sig_type=std_logic lab=VBPCF}
 C {lab_wire.sym} 1420 -990 3 0 {name=l9 sig_type=std_logic lab=pb}
 C {lab_wire.sym} 1420 -700 3 0 {name=l10 sig_type=std_logic lab=GC}
 C {lab_pin.sym} 330 -700 0 0 {name=l11 sig_type=std_logic lab=S}
@@ -466,9 +469,9 @@ C {lab_pin.sym} 930 -940 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1170 -1040 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1170 -940 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 -1040 0 0 {name=l21 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 860 -940 0 0 {name=l22 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 860 -940 0 0 {name=l22 sig_type=std_logic lab=VBPCF}
 C {lab_pin.sym} 1240 -1040 0 1 {name=l23 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1240 -940 0 1 {name=l24 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1240 -940 0 1 {name=l24 sig_type=std_logic lab=VBPCF}
 C {lab_wire.sym} 900 -990 3 0 {name=l25 sig_type=std_logic lab=pa}
 C {lab_wire.sym} 1200 -990 3 0 {name=l26 sig_type=std_logic lab=px}
 C {lab_pin.sym} 2430 -1040 0 1 {name=l27 sig_type=std_logic lab=VDD}
@@ -492,3 +495,406 @@ C {lab_pin.sym} 2630 -280 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2560 -380 0 0 {name=l45 sig_type=std_logic lab=GC}
 C {lab_wire.sym} 2600 -330 3 0 {name=l46 sig_type=std_logic lab=R}
 C {lab_wire.sym} 2400 -700 3 0 {name=l47 sig_type=std_logic lab=TB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -940 0 0 {name=MPTC
+W=40
+L=1
+nf=2
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2430 -940 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2360 -940 0 0 {name=l49 sig_type=std_logic lab=VBPCF}
+C {lab_wire.sym} 2400 -990 3 0 {name=l50 sig_type=std_logic lab=pt}
+T {steers the tail reference,
+as MPBC steers Ib} 2430 -905 0 0 0.2 0.2 {}
+T {SLOW SET: STEERING CASCODES} 3000 -1180 0 0 0.4 0.4 {}
+T {SLOW SET: CASCODES AND SPLITTERS} 3000 -820 0 0 0.4 0.4 {}
+T {SLOW SET: TRIODE INPUT AND VB DIODE} 3000 -600 0 0 0.4 0.4 {}
+T {SLOW SET: TAIL} 3000 -440 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -1040 0 0 {name=MPACS
+W=80
+L=1
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 3120 -1070 3120 -1090 {lab=pa}
+N 3120 -1010 3120 -990 {lab=GAS}
+N 3120 -1040 3140 -1040 {lab=VDD}
+C {lab_pin.sym} 3120 -1090 0 1 {name=l201 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 3120 -990 0 1 {name=l202 sig_type=std_logic lab=GAS}
+C {lab_pin.sym} 3080 -1040 0 0 {name=l203 sig_type=std_logic lab=VBPCS}
+C {lab_pin.sym} 3140 -1040 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {steers the shared 2Is source, as MPAC} 3150 -1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -1040 0 0 {name=MPXCS
+W=80
+L=1
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 3620 -1070 3620 -1090 {lab=px}
+N 3620 -1010 3620 -990 {lab=GBS}
+N 3620 -1040 3640 -1040 {lab=VDD}
+C {lab_pin.sym} 3620 -1090 0 1 {name=l205 sig_type=std_logic lab=px}
+C {lab_pin.sym} 3620 -990 0 1 {name=l206 sig_type=std_logic lab=GBS}
+C {lab_pin.sym} 3580 -1040 0 0 {name=l207 sig_type=std_logic lab=VBPCS}
+C {lab_pin.sym} 3640 -1040 0 1 {name=l208 sig_type=std_logic lab=VDD}
+T {matched to MPACS} 3650 -1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 -1040 0 0 {name=MPBCS
+W=40
+L=1
+nf=2
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 4120 -1070 4120 -1090 {lab=pb}
+N 4120 -1010 4120 -990 {lab=GCS}
+N 4120 -1040 4140 -1040 {lab=VDD}
+C {lab_pin.sym} 4120 -1090 0 1 {name=l209 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 4120 -990 0 1 {name=l210 sig_type=std_logic lab=GCS}
+C {lab_pin.sym} 4080 -1040 0 0 {name=l211 sig_type=std_logic lab=VBPCS}
+C {lab_pin.sym} 4140 -1040 0 1 {name=l212 sig_type=std_logic lab=VDD}
+T {steers Ib} 4150 -1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 -1040 0 0 {name=MPTCS
+W=40
+L=1
+nf=2
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 4620 -1070 4620 -1090 {lab=pt}
+N 4620 -1010 4620 -990 {lab=TBS}
+N 4620 -1040 4640 -1040 {lab=VDD}
+C {lab_pin.sym} 4620 -1090 0 1 {name=l213 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 4620 -990 0 1 {name=l214 sig_type=std_logic lab=TBS}
+C {lab_pin.sym} 4580 -1040 0 0 {name=l215 sig_type=std_logic lab=VBPCS}
+C {lab_pin.sym} 4640 -1040 0 1 {name=l216 sig_type=std_logic lab=VDD}
+T {steers the tail reference} 4650 -1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -700 0 0 {name=M2AS
+W=15
+L=4
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3120 -730 3120 -750 {lab=IOUTP}
+N 3120 -670 3120 -650 {lab=DAS}
+N 3120 -700 3140 -700 {lab=SS}
+C {lab_pin.sym} 3120 -750 0 1 {name=l217 sig_type=std_logic lab=IOUTP}
+C {lab_pin.sym} 3120 -650 0 1 {name=l218 sig_type=std_logic lab=DAS}
+C {lab_pin.sym} 3080 -700 0 0 {name=l219 sig_type=std_logic lab=GAS}
+C {lab_pin.sym} 3140 -700 0 1 {name=l220 sig_type=std_logic lab=SS}
+T {quarter W/L of M2A at its gate area,
+so Vgs and Vds1 stay as in the fast set} 3150 -725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -700 0 0 {name=M3AS
+W=15
+L=4
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3520 -730 3520 -750 {lab=GBS}
+N 3520 -670 3520 -650 {lab=DAS}
+N 3520 -700 3540 -700 {lab=SS}
+C {lab_pin.sym} 3520 -750 0 1 {name=l221 sig_type=std_logic lab=GBS}
+C {lab_pin.sym} 3520 -650 0 1 {name=l222 sig_type=std_logic lab=DAS}
+C {lab_pin.sym} 3480 -700 0 0 {name=l223 sig_type=std_logic lab=GAS}
+C {lab_pin.sym} 3540 -700 0 1 {name=l224 sig_type=std_logic lab=SS}
+T {matched to M2AS} 3550 -725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -700 0 0 {name=M4AS
+W=15
+L=4
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3920 -730 3920 -750 {lab=GAS}
+N 3920 -670 3920 -650 {lab=DCS}
+N 3920 -700 3940 -700 {lab=SS}
+C {lab_pin.sym} 3920 -750 0 1 {name=l225 sig_type=std_logic lab=GAS}
+C {lab_pin.sym} 3920 -650 0 1 {name=l226 sig_type=std_logic lab=DCS}
+C {lab_pin.sym} 3880 -700 0 0 {name=l227 sig_type=std_logic lab=GAS}
+C {lab_pin.sym} 3940 -700 0 1 {name=l228 sig_type=std_logic lab=SS}
+T {equal to M2AS} 3950 -725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 -700 0 0 {name=M4BS
+W=15
+L=4
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 4320 -730 4320 -750 {lab=GBS}
+N 4320 -670 4320 -650 {lab=DCS}
+N 4320 -700 4340 -700 {lab=SS}
+C {lab_pin.sym} 4320 -750 0 1 {name=l229 sig_type=std_logic lab=GBS}
+C {lab_pin.sym} 4320 -650 0 1 {name=l230 sig_type=std_logic lab=DCS}
+C {lab_pin.sym} 4280 -700 0 0 {name=l231 sig_type=std_logic lab=GBS}
+C {lab_pin.sym} 4340 -700 0 1 {name=l232 sig_type=std_logic lab=SS}
+T {matched to M4AS} 4350 -725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 -700 0 0 {name=M3BS
+W=15
+L=4
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 4720 -730 4720 -750 {lab=GAS}
+N 4720 -670 4720 -650 {lab=DBS}
+N 4720 -700 4740 -700 {lab=SS}
+C {lab_pin.sym} 4720 -750 0 1 {name=l233 sig_type=std_logic lab=GAS}
+C {lab_pin.sym} 4720 -650 0 1 {name=l234 sig_type=std_logic lab=DBS}
+C {lab_pin.sym} 4680 -700 0 0 {name=l235 sig_type=std_logic lab=GBS}
+C {lab_pin.sym} 4740 -700 0 1 {name=l236 sig_type=std_logic lab=SS}
+T {matched to M3AS} 4750 -725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 -700 0 0 {name=M2BS
+W=15
+L=4
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 5120 -730 5120 -750 {lab=IOUTN}
+N 5120 -670 5120 -650 {lab=DBS}
+N 5120 -700 5140 -700 {lab=SS}
+C {lab_pin.sym} 5120 -750 0 1 {name=l237 sig_type=std_logic lab=IOUTN}
+C {lab_pin.sym} 5120 -650 0 1 {name=l238 sig_type=std_logic lab=DBS}
+C {lab_pin.sym} 5080 -700 0 0 {name=l239 sig_type=std_logic lab=GBS}
+C {lab_pin.sym} 5140 -700 0 1 {name=l240 sig_type=std_logic lab=SS}
+T {matched to M2AS} 5150 -725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 -540 0 0 {name=M1AS
+W=6
+L=6
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 3120 -570 3120 -590 {lab=DAS}
+N 3120 -510 3120 -490 {lab=SS}
+N 3120 -540 3140 -540 {lab=SS}
+C {lab_pin.sym} 3120 -590 0 1 {name=l241 sig_type=std_logic lab=DAS}
+C {lab_pin.sym} 3120 -490 0 1 {name=l242 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 3080 -540 0 0 {name=l243 sig_type=std_logic lab=VINP}
+C {lab_pin.sym} 3140 -540 0 1 {name=l244 sig_type=std_logic lab=SS}
+T {triode, 36 um2 as M1A, quarter W/L,
+body at SS in its own isolated well} 3150 -565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 -540 0 0 {name=M1BS
+W=6
+L=6
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 3520 -570 3520 -590 {lab=DBS}
+N 3520 -510 3520 -490 {lab=SS}
+N 3520 -540 3540 -540 {lab=SS}
+C {lab_pin.sym} 3520 -590 0 1 {name=l245 sig_type=std_logic lab=DBS}
+C {lab_pin.sym} 3520 -490 0 1 {name=l246 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 3480 -540 0 0 {name=l247 sig_type=std_logic lab=VINN}
+C {lab_pin.sym} 3540 -540 0 1 {name=l248 sig_type=std_logic lab=SS}
+T {matched to M1AS} 3550 -565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 -540 0 0 {name=M1CS
+W=6
+L=6
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 3920 -570 3920 -590 {lab=DCS}
+N 3920 -510 3920 -490 {lab=SS}
+N 3920 -540 3940 -540 {lab=SS}
+C {lab_pin.sym} 3920 -590 0 1 {name=l249 sig_type=std_logic lab=DCS}
+C {lab_pin.sym} 3920 -490 0 1 {name=l250 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 3880 -540 0 0 {name=l251 sig_type=std_logic lab=GCS}
+C {lab_pin.sym} 3940 -540 0 1 {name=l252 sig_type=std_logic lab=SS}
+T {sets Vds1 from 2Is at Vovb} 3950 -565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 -540 0 0 {name=M5S
+W=2.5
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 4320 -570 4320 -590 {lab=GCS}
+N 4320 -510 4320 -490 {lab=SS}
+N 4320 -540 4340 -540 {lab=VSS}
+C {lab_pin.sym} 4320 -590 0 1 {name=l253 sig_type=std_logic lab=GCS}
+C {lab_pin.sym} 4320 -490 0 1 {name=l254 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 4280 -540 0 0 {name=l255 sig_type=std_logic lab=GCS}
+C {lab_pin.sym} 4340 -540 0 1 {name=l256 sig_type=std_logic lab=VSS}
+T {quarter W/L of M5} 4350 -565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -380 0 0 {name=MTFS1
+W=10
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3120 -410 3120 -430 {lab=SS}
+N 3120 -350 3120 -330 {lab=VSS}
+N 3120 -380 3140 -380 {lab=VSS}
+C {lab_pin.sym} 3120 -430 0 1 {name=l257 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 3120 -330 0 1 {name=l258 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3080 -380 0 0 {name=l259 sig_type=std_logic lab=TBS}
+C {lab_pin.sym} 3140 -380 0 1 {name=l260 sig_type=std_logic lab=VSS}
+T {fixed tail unit, 1.25 uA} 3150 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -380 0 0 {name=MTFS2
+W=10
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3420 -410 3420 -430 {lab=SS}
+N 3420 -350 3420 -330 {lab=VSS}
+N 3420 -380 3440 -380 {lab=VSS}
+C {lab_pin.sym} 3420 -430 0 1 {name=l261 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 3420 -330 0 1 {name=l262 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 -380 0 0 {name=l263 sig_type=std_logic lab=TBS}
+C {lab_pin.sym} 3440 -380 0 1 {name=l264 sig_type=std_logic lab=VSS}
+T {fixed tail unit} 3450 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -380 0 0 {name=MTFS3
+W=10
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3720 -410 3720 -430 {lab=SS}
+N 3720 -350 3720 -330 {lab=VSS}
+N 3720 -380 3740 -380 {lab=VSS}
+C {lab_pin.sym} 3720 -430 0 1 {name=l265 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 3720 -330 0 1 {name=l266 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3680 -380 0 0 {name=l267 sig_type=std_logic lab=TBS}
+C {lab_pin.sym} 3740 -380 0 1 {name=l268 sig_type=std_logic lab=VSS}
+T {fixed tail unit} 3750 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -380 0 0 {name=MTFS4
+W=10
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 4020 -410 4020 -430 {lab=SS}
+N 4020 -350 4020 -330 {lab=VSS}
+N 4020 -380 4040 -380 {lab=VSS}
+C {lab_pin.sym} 4020 -430 0 1 {name=l269 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 4020 -330 0 1 {name=l270 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3980 -380 0 0 {name=l271 sig_type=std_logic lab=TBS}
+C {lab_pin.sym} 4040 -380 0 1 {name=l272 sig_type=std_logic lab=VSS}
+T {fixed tail unit} 4050 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 -380 0 0 {name=MTFS5
+W=10
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 4320 -410 4320 -430 {lab=SS}
+N 4320 -350 4320 -330 {lab=VSS}
+N 4320 -380 4340 -380 {lab=VSS}
+C {lab_pin.sym} 4320 -430 0 1 {name=l273 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 4320 -330 0 1 {name=l274 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4280 -380 0 0 {name=l275 sig_type=std_logic lab=TBS}
+C {lab_pin.sym} 4340 -380 0 1 {name=l276 sig_type=std_logic lab=VSS}
+T {fixed tail unit} 4350 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 -380 0 0 {name=MTFS6
+W=10
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 4620 -410 4620 -430 {lab=SS}
+N 4620 -350 4620 -330 {lab=VSS}
+N 4620 -380 4640 -380 {lab=VSS}
+C {lab_pin.sym} 4620 -430 0 1 {name=l277 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 4620 -330 0 1 {name=l278 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4580 -380 0 0 {name=l279 sig_type=std_logic lab=TBS}
+C {lab_pin.sym} 4640 -380 0 1 {name=l280 sig_type=std_logic lab=VSS}
+T {fixed tail unit} 4650 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 -380 0 0 {name=MTVS
+W=2.5
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 4920 -410 4920 -430 {lab=SS}
+N 4920 -350 4920 -330 {lab=VSS}
+N 4920 -380 4940 -380 {lab=VSS}
+C {lab_pin.sym} 4920 -430 0 1 {name=l281 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 4920 -330 0 1 {name=l282 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4880 -380 0 0 {name=l283 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 4940 -380 0 1 {name=l284 sig_type=std_logic lab=VSS}
+T {quarter W/L of MTV, same VCM} 4950 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -380 0 0 {name=MCLS
+W=0.5
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 5220 -410 5220 -430 {lab=TBS}
+N 5220 -350 5220 -330 {lab=SS}
+N 5220 -380 5240 -380 {lab=VSS}
+C {lab_pin.sym} 5220 -430 0 1 {name=l285 sig_type=std_logic lab=TBS}
+C {lab_pin.sym} 5220 -330 0 1 {name=l286 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 5180 -380 0 0 {name=l287 sig_type=std_logic lab=TBS}
+C {lab_pin.sym} 5240 -380 0 1 {name=l288 sig_type=std_logic lab=VSS}
+T {clamp, as MCL} 5250 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -240 0 0 {name=MKS
+W=2.5
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3120 -270 3120 -290 {lab=TBS}
+N 3120 -210 3120 -190 {lab=RS}
+N 3120 -240 3140 -240 {lab=VSS}
+C {lab_pin.sym} 3120 -290 0 1 {name=l289 sig_type=std_logic lab=TBS}
+C {lab_pin.sym} 3120 -190 0 1 {name=l290 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 3080 -240 0 0 {name=l291 sig_type=std_logic lab=GCS}
+C {lab_pin.sym} 3140 -240 0 1 {name=l292 sig_type=std_logic lab=VSS}
+T {follows M5S, so RS tracks SS} 3150 -265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -240 0 0 {name=MTRS
+W=10
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3520 -270 3520 -290 {lab=RS}
+N 3520 -210 3520 -190 {lab=VSS}
+N 3520 -240 3540 -240 {lab=VSS}
+C {lab_pin.sym} 3520 -290 0 1 {name=l293 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 3520 -190 0 1 {name=l294 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 -240 0 0 {name=l295 sig_type=std_logic lab=TBS}
+C {lab_pin.sym} 3540 -240 0 1 {name=l296 sig_type=std_logic lab=VSS}
+T {reference unit, Vds held at SS} 3550 -265 0 0 0.2 0.2 {}

@@ -43,6 +43,9 @@ T {VBNC} -95 56 0 0 0.2 0.2 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=VBP dir=in}
 L 4 -120 100 -100 100 {}
 T {VBP} -95 96 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=VBPC dir=in}
+B 5 -122.5 137.5 -117.5 142.5 {name=VBPCF dir=in}
 L 4 -120 140 -100 140 {}
-T {VBPC} -95 136 0 0 0.2 0.2 {}
+T {VBPCF} -95 136 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=VBPCS dir=in}
+L 4 -120 180 -100 180 {}
+T {VBPCS} -95 176 0 0 0.2 0.2 {}
