@@ -174,20 +174,186 @@ proc dummy {name} {
     tie $name bottom right
 }
 
+# MATCHED ARRAYS
+# M2 to M4 of one set: two rows of fingers, the upper row turned by 180 degrees. The
+# tracks and extents are kept per set and row for the columns that join the rows.
+proc m2_rows {set x0 lower_y upper_y w l pitch spread} {
+    global m2_tracks m2_gate_tracks m2_extent
+    set parts(lower) {dummy 2B 3B 4B 4A 3A 2A dummy}
+    set parts(upper) {dummy 2A 3A 4A 4B 3B 2B dummy}
+    set nets [dict create 2A {DA IOUTP GA} 3A {DA GB GA} 4A {DC GA GA} \
+                  4B {DC GB GB} 3B {DB GA GB} 2B {DB IOUTN GB}]
+    set order {S GA DA DB DC IOUTP IOUTN GB}   ;# GA and GB kept apart
+    set last [expr {$x0 + 7 * $pitch}]
+    set left [expr {$x0 - $l / 2.0 - 0.3}]
+    set right [expr {$last + $l / 2.0 + 0.3}]
+    set tap_left [expr {$x0 - $l / 2.0 - 1.39}]
+    set tap_right [expr {$last + $l / 2.0 + 0.79}]
+    set m2_extent($set) [dict create left $left right $right tap_left $tap_left tap_right $tap_right]
+
+    foreach {row y edge source_side drain_side} [list lower $lower_y bottom left right \
+                                                      upper $upper_y top right left] {
+        set tracks [dict create]
+        set k 0
+        foreach net $order {
+            dict set tracks $net [expr {$y + ($k - 3.5) * $spread}]
+            incr k
+        }
+        set sign [expr {$edge eq "top" ? 1 : -1}]
+        set gate_tracks [dict create GA [expr {$y + $sign * ($w / 2.0 + 0.95)}] \
+                             GB [expr {$y + $sign * ($w / 2.0 + 1.65)}]]
+        set m2_tracks($set,$row) $tracks
+        set m2_gate_tracks($set,$row) $gate_tracks
+
+        set k 0
+        foreach part $parts($row) {
+            set name m2_${set}_${row}_$k
+            mos $name nfet_01v8 $w $l [expr {$x0 + $pitch * $k}] $y
+            if {$part eq "dummy"} {
+                dummy $name
+                sd $name left [dict get $tracks S]
+                sd $name right [dict get $tracks S]
+            } else {
+                lassign [dict get $nets $part] source drain g
+                sd $name $source_side [dict get $tracks $source]
+                sd $name $drain_side [dict get $tracks $drain]
+                gate $name $edge [dict get $gate_tracks $g]
+            }
+            incr k
+        }
+        foreach {net ty} $tracks {
+            if {$net eq "S"} {
+                hwire m2 $ty $tap_left [expr {$tap_right + 0.6}] 0.5
+            } else {
+                hwire m2 $ty $left $right [expr {$net in {GA GB} ? 0.3 : 0.5}]
+            }
+        }
+        foreach {net ty} $gate_tracks {
+            hwire m2 $ty [expr {$x0 + $pitch - 1.0}] [expr {$x0 + 6 * $pitch + 1.0}] 0.3
+        }
+    }
+
+    # p-well ties
+    # Magic rebuilds the p-well from GDS only around diffusion, so each block of rows gets
+    # tap strips of its own within 1 um of its end fingers.
+    set bottom [expr {$lower_y - $w / 2.0}]
+    set top [expr {$upper_y + $w / 2.0}]
+    tap p $tap_left $bottom [expr {$tap_left + 0.6}] $top
+    tap p $tap_right $bottom [expr {$tap_right + 0.6}] $top
+    foreach row {lower upper} {
+        set y [dict get $m2_tracks($set,$row) S]
+        via1 [expr {$tap_left + 0.3}] $y
+        via1 [expr {$tap_right + 0.3}] $y
+    }
+}
+
+# M1 of one set: two rows of fingers, A B C over C B A
+proc m1_rows {set x0 lower_y upper_y w l pitch spread} {
+    global m1_tracks m1_gate_tracks m1_extent
+    set parts(lower) {dummy C B A dummy}
+    set parts(upper) {dummy A B C dummy}
+    set nets [dict create A {DA VINP} B {DB VINN} C {DC GC}]
+    set order {S DA DB DC}
+    set last [expr {$x0 + 4 * $pitch}]
+    set left [expr {$x0 - $l / 2.0 - 0.3}]
+    set right [expr {$last + $l / 2.0 + 0.3}]
+    set tap_left [expr {$x0 - $l / 2.0 - 1.39}]
+    set tap_right [expr {$last + $l / 2.0 + 0.79}]
+    set m1_extent($set) [dict create left $left right $right tap_left $tap_left tap_right $tap_right]
+
+    foreach {row y edge source_side drain_side} [list lower $lower_y bottom left right \
+                                                      upper $upper_y top right left] {
+        set tracks [dict create]
+        set k 0
+        foreach net $order {
+            dict set tracks $net [expr {$y + ($k - 1.5) * $spread}]
+            incr k
+        }
+        set sign [expr {$edge eq "top" ? 1 : -1}]
+        set gate_tracks [dict create VINP [expr {$y + $sign * ($w / 2.0 + 0.95)}] \
+                             VINN [expr {$y + $sign * ($w / 2.0 + 1.65)}] \
+                             GC [expr {$y + $sign * ($w / 2.0 + 2.35)}]]
+        set m1_tracks($set,$row) $tracks
+        set m1_gate_tracks($set,$row) $gate_tracks
+
+        set k 0
+        foreach part $parts($row) {
+            set name m1_${set}_${row}_$k
+            mos $name nfet_01v8_lvt $w $l [expr {$x0 + $pitch * $k}] $y
+            if {$part eq "dummy"} {
+                dummy $name
+                sd $name left [dict get $tracks S]
+                sd $name right [dict get $tracks S]
+            } else {
+                lassign [dict get $nets $part] drain g
+                sd $name $source_side [dict get $tracks S]
+                sd $name $drain_side [dict get $tracks $drain]
+                gate $name $edge [dict get $gate_tracks $g]
+            }
+            incr k
+        }
+        foreach {net ty} $tracks {
+            if {$net eq "S"} {
+                hwire m2 $ty $tap_left [expr {$tap_right + 0.6}] 0.5
+            } else {
+                hwire m2 $ty $left $right 0.5
+            }
+        }
+        foreach {net ty} $gate_tracks {
+            hwire m2 $ty $left $right 0.4
+        }
+    }
+
+    # p-well ties
+    set bottom [expr {$lower_y - $w / 2.0}]
+    set top [expr {$upper_y + $w / 2.0}]
+    tap p $tap_left $bottom [expr {$tap_left + 0.6}] $top
+    tap p $tap_right $bottom [expr {$tap_right + 0.6}] $top
+    foreach row {lower upper} {
+        set y [dict get $m1_tracks($set,$row) S]
+        via1 [expr {$tap_left + 0.3}] $y
+        via1 [expr {$tap_right + 0.3}] $y
+    }
+}
+
+# N-well ring of an isolated p-well, around its inner edges, with its tap ring
+proc isolation_ring {left bottom right top} {
+    global ring_band
+    set outer_left [expr {$left - $ring_band}]
+    set outer_right [expr {$right + $ring_band}]
+    set outer_bottom [expr {$bottom - $ring_band}]
+    set outer_top [expr {$top + $ring_band}]
+    rect nwell $outer_left $outer_bottom $left $outer_top
+    rect nwell $right $outer_bottom $outer_right $outer_top
+    rect nwell $outer_left $outer_bottom $outer_right $bottom
+    rect nwell $outer_left $top $outer_right $outer_top
+    tapring n [expr {$outer_left + 0.5}] [expr {$outer_bottom + 0.5}] \
+        [expr {$outer_right - 0.5}] [expr {$outer_top - 0.5}] 0.6
+}
+
+# Metal3 column with via2 landings on metal2 tracks
+proc riser {x y1 y2 landings} {
+    vwire m3 $x [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] 0.4
+    foreach y $landings {
+        via2 $x $y
+    }
+}
+
 # FLOORPLAN
 set cell_width 102.0
-set cell_height 104.7
 
-# PMOS sources at the bottom, one row of W=20 L=6 units with the cascodes above
+# PMOS sources in the middle row, the slow set's cascodes below and the fast set's above
 set source_pitch 7.0
 set source_x0 5.0
-set source_y 13.2
-set cascode_y 35.6
+set slow_cascode_y 13.2
+set source_y 35.6
+set cascode_y 58.0
 set cascode_shift 3.79   ;# cascode source strip above the unit's drain strip
+set vdd_rail_y [expr {$slow_cascode_y + 11.2}]
 
-# isolated p-well, inner edges of its n-well ring
+# fast set's isolated p-well, inner edges of its n-well ring
 set iso_left 29.6
-set iso_bottom 48.4
+set iso_bottom 70.8
 set iso_width 26.38
 set ring_band 1.6
 set ring_inside 1.2   ;# n-well over the deep n-well edge, inside
@@ -199,37 +365,71 @@ set m1_upper_y [expr {$m1_lower_y + 7.2}]
 set iso_top [expr {$m1_upper_y + 5.65}]
 set iso_right [expr {$iso_left + $iso_width}]
 
-# tail and small devices, right of the isolated well
-set tail_x0 61.0
-set tail_y 58.8
-set small_y 73.3
+# slow set's isolated p-well above it, with M1 below M2 to M4
+# The gap between the two wells is the deep n-well spacing of 6.3 um with some margin.
+set slow_iso_left 18.8
+set slow_iso_bottom [expr {$iso_top + 2 * $ring_inside + 6.5}]
+set slow_iso_width 42.38
+set slow_m2_x0 [expr {$slow_iso_left + 3.69}]
+set slow_m1_x0 [expr {$slow_m2_x0 + 3.5}]
+set slow_m1_lower_y [expr {$slow_iso_bottom + 4.25}]
+set slow_m1_upper_y [expr {$slow_m1_lower_y + 4.8}]
+set slow_m2_lower_y [expr {$slow_m1_upper_y + 9.95}]
+set slow_m2_upper_y [expr {$slow_m2_lower_y + 9.3}]
+set slow_iso_top [expr {$slow_m2_upper_y + 5.7}]
+set slow_iso_right [expr {$slow_iso_left + $slow_iso_width}]
 
-# MIM column, left of the isolated well
+set cell_height [expr {$slow_iso_top + $ring_band + 1.0}]
+
+# tails and small devices, right of the fast well, the slow set's above the fast set's
+set tail_x0 61.0
+set tail_y 81.2
+set small_y 95.7
+set slow_tail_x0 62.0
+set slow_tail_y 112.5
+set slow_small_x0 64.0
+set slow_small_y 121.0
+set slow_ring [list 58.4 101.0 96.0 125.3]
+
+# slow set's risers on metal3, right of the tails
+set riser_x [dict create GAS 88.0 GBS 88.8 GCS 89.6 TBS 90.4 SS 91.2]
+
+# MIM column, left of the fast well
 set mim_x 13.13
-set cxn_y 60.5
-set cxp_y 84.5
+set cxn_y 82.9
+set cxp_y 106.9
 
 # OUTER SUBSTRATE RING
 tapring p 0.2 0.2 [expr {$cell_width - 0.2}] [expr {$cell_height - 0.2}] 0.6
 
 # PMOS WELL AND TAPS
-# Taps below, between and above the two rows keep every p-diffusion within 15 um of one.
-# The upper strip is also the bottom side of the isolated well's ring.
+# Taps below, between and above the three rows keep every p-diffusion within 15 um of one.
+# The upper strip is also the bottom side of the fast well's ring.
 set upper_tap_y [expr {$iso_bottom - $ring_band + 0.5}]
 rect nwell 1.3 1.2 [expr {$cell_width - 1.1}] [expr {$upper_tap_y + 0.8}]
-foreach y [list 1.5 [expr {$source_y + 10.9}] $upper_tap_y] {
+foreach y [list 1.5 [expr {$slow_cascode_y + 10.9}] [expr {$source_y + 10.9}] $upper_tap_y] {
     tap n 1.8 $y [expr {$cell_width - 1.6}] [expr {$y + 0.6}]
 }
-rect via1 2.0 1.67 [expr {$cell_width - 1.8}] 1.93
-rect m2 1.8 1.4 [expr {$cell_width - 1.6}] 2.2
+
+# VDD rails on the two lower taps, joined at the left end
+foreach y [list 1.8 $vdd_rail_y] {
+    rect via1 2.0 [expr {$y - 0.13}] [expr {$cell_width - 1.8}] [expr {$y + 0.13}]
+    rect m2 1.8 [expr {$y - 0.4}] [expr {$cell_width - 1.6}] [expr {$y + 0.4}]
+}
+vwire m2 3.0 1.8 $vdd_rail_y 0.8
 pin VDD 1 m2 49.5 0.0 50.5 2.2
 
-# PMOS SOURCES
-set source_units {dummy pa px pb TB px pa pa px TB pb px pa dummy}
-set cascode_of {pa GA px GB pb GC}
+# PMOS SOURCES AND STEERING CASCODES
+# Each source unit feeds a fast cascode straight up and a slow cascode straight down.
+set source_units {dummy pa px pb pt px pa pa px pt pb px pa dummy}
+set fast_cascode_of {pa GA px GB pb GC pt TB}
+set slow_cascode_of {pa GAS px GBS pb GCS pt TBS}
 set source_track [dict create pa [expr {$source_y - 6}] px [expr {$source_y - 3}] \
-                      pb $source_y TB [expr {$source_y + 3}]]
-set cascode_track [dict create GA [expr {$cascode_y - 3}] GB $cascode_y GC [expr {$cascode_y + 3}]]
+                      pb $source_y pt [expr {$source_y + 3}]]
+set cascode_track [dict create GA [expr {$cascode_y - 3}] GB $cascode_y GC [expr {$cascode_y + 3}] \
+                       TB [expr {$cascode_y + 7.5}]]
+set slow_track [dict create GAS [expr {$slow_cascode_y + 3}] GBS $slow_cascode_y \
+                    GCS [expr {$slow_cascode_y - 3}] TBS [expr {$slow_cascode_y - 6}]]
 
 set index 0
 foreach net $source_units {
@@ -238,10 +438,10 @@ foreach net $source_units {
     mos $unit pfet_01v8_lvt 20 6 $x $source_y
     set drain [strip $unit right]
 
-    # source to the VDD rail
+    # source to the VDD rail below
     foreach side [expr {$net eq "dummy" ? {left right} : {left}}] {
         sd $unit $side [expr {$source_y - 9.6}]
-        vwire m2 [strip $unit $side] 2.0 [expr {$source_y - 9.6}] 0.32
+        vwire m2 [strip $unit $side] $vdd_rail_y [expr {$source_y - 9.6}] 0.32
     }
     if {$net eq "dummy"} {
         dummy $unit
@@ -249,18 +449,28 @@ foreach net $source_units {
         sd $unit right [dict get $source_track $net]
     }
 
-    # cascode above, fed straight up from the drain strip
-    if {$net ne "TB"} {
-        set cascode cascode$index
-        mos $cascode pfet_01v8_lvt 20 1 [expr {$x + $cascode_shift}] $cascode_y
-        sd $unit right [expr {$source_y + 9.6}]
-        sd $cascode left [expr {$cascode_y - 9.6}]
-        vwire m2 $drain [expr {$source_y + 9.6}] [expr {$cascode_y - 9.6}] 0.32
-        if {$net eq "dummy"} {
-            dummy $cascode
-        } else {
-            sd $cascode right [dict get $cascode_track [dict get $cascode_of $net]]
-        }
+    # fast cascode
+    set cascode cascode$index
+    mos $cascode pfet_01v8_lvt 20 1 [expr {$x + $cascode_shift}] $cascode_y
+    sd $unit right [expr {$source_y + 9.6}]
+    sd $cascode left [expr {$cascode_y - 9.6}]
+    vwire m2 $drain [expr {$source_y + 9.6}] [expr {$cascode_y - 9.6}] 0.32
+    if {$net eq "dummy"} {
+        dummy $cascode
+    } else {
+        sd $cascode right [dict get $cascode_track [dict get $fast_cascode_of $net]]
+    }
+
+    # slow cascode, fed on metal3 across the VDD rail
+    set cascode slow_cascode$index
+    mos $cascode pfet_01v8_lvt 20 1 [expr {$x + $cascode_shift}] $slow_cascode_y
+    via12 $drain [expr {$source_y - 9.6}]
+    vwire m3 $drain [expr {$slow_cascode_y + 9.4}] [expr {$source_y - 9.4}] 0.4
+    via12 [strip $cascode left] [expr {$slow_cascode_y + 9.6}]
+    if {$net eq "dummy"} {
+        dummy $cascode
+    } else {
+        sd $cascode right [dict get $slow_track [dict get $slow_cascode_of $net]]
     }
     incr index
 }
@@ -270,9 +480,10 @@ set last_x [expr {$source_x0 + 12 * $source_pitch}]
 foreach {net y} [dict get $source_track] {
     hwire m2 $y [expr {$first_x + 2.6}] [expr {$last_x + 3.7}] 0.5
 }
-foreach {net y} [dict get $cascode_track] {
+foreach {net y} [concat $cascode_track $slow_track] {
+    if {$net eq "TB"} { continue }
     hwire m2 $y [expr {$first_x + $cascode_shift - 1.0}] [expr {$last_x + $cascode_shift + 1.0}] \
-        [expr {$net eq "GC" ? 0.5 : 0.3}]
+        [expr {$net in {GA GB GAS GBS} ? 0.3 : 0.5}]
 }
 
 # gate bars and their ports
@@ -282,194 +493,106 @@ via12 $first_x $vbp_y
 hwire m3 $vbp_y 0.0 [expr {$first_x + 0.19}] 0.4
 pin VBP 10 m3 0.0 [expr {$vbp_y - 0.2}] 1.0 [expr {$vbp_y + 0.2}]
 
-set vbpc_y [expr {$cascode_y + 10.205 + 0.2}]
-rect m1 [expr {$first_x + $cascode_shift - 0.48}] [expr {$cascode_y + 10.205}] \
-    [expr {$last_x + $cascode_shift + 0.48}] [expr {$cascode_y + 10.6}]
-via12 [expr {$first_x + $cascode_shift}] $vbpc_y
-hwire m3 $vbpc_y 0.0 [expr {$first_x + $cascode_shift + 0.19}] 0.4
-pin VBPC 11 m3 0.0 [expr {$vbpc_y - 0.2}] 1.0 [expr {$vbpc_y + 0.2}]
+set cascode_left [expr {$first_x + $cascode_shift}]
+set cascode_right [expr {$last_x + $cascode_shift}]
+set vbpcf_y [expr {$cascode_y + 10.205 + 0.2}]
+rect m1 [expr {$cascode_left - 0.48}] [expr {$cascode_y + 10.205}] \
+    [expr {$cascode_right + 0.48}] [expr {$cascode_y + 10.6}]
+via12 $cascode_left $vbpcf_y
+hwire m3 $vbpcf_y 0.0 [expr {$cascode_left + 0.19}] 0.4
+pin VBPCF 11 m3 0.0 [expr {$vbpcf_y - 0.2}] 1.0 [expr {$vbpcf_y + 0.2}]
 
-# ISOLATED P-WELL
+set vbpcs_y [expr {$slow_cascode_y - 10.205 - 0.2}]
+rect m1 [expr {$cascode_left - 0.48}] [expr {$slow_cascode_y - 10.6}] \
+    [expr {$cascode_right + 0.48}] [expr {$slow_cascode_y - 10.205}]
+via12 $cascode_left $vbpcs_y
+hwire m3 $vbpcs_y 0.0 [expr {$cascode_left + 0.19}] 0.4
+pin VBPCS 12 m3 0.0 [expr {$vbpcs_y - 0.2}] 1.0 [expr {$vbpcs_y + 0.2}]
+
+# FAST SET: ISOLATED P-WELL
 set dnwell_left [expr {$iso_left - $ring_inside}]
 set dnwell_right [expr {$iso_right + $ring_inside}]
 set dnwell_bottom [expr {$iso_bottom - $ring_inside}]
 set dnwell_top [expr {$iso_top + $ring_inside}]
 rect dnwell $dnwell_left $dnwell_bottom $dnwell_right $dnwell_top
-set outer_left [expr {$iso_left - $ring_band}]
-set outer_right [expr {$iso_right + $ring_band}]
-set outer_bottom [expr {$iso_bottom - $ring_band}]
-set outer_top [expr {$iso_top + $ring_band}]
-rect nwell $outer_left $outer_bottom $iso_left $outer_top
-rect nwell $iso_right $outer_bottom $outer_right $outer_top
-rect nwell $outer_left $outer_bottom $outer_right $iso_bottom
-rect nwell $outer_left $iso_top $outer_right $outer_top
-tapring n [expr {$outer_left + 0.5}] [expr {$outer_bottom + 0.5}] \
-    [expr {$outer_right - 0.5}] [expr {$outer_top - 0.5}] 0.6
+isolation_ring $iso_left $iso_bottom $iso_right $iso_top
 
-# M2 TO M4: two rows of W=15 L=2 fingers, the upper row turned by 180 degrees
-set m2_lower {dummy 2B 3B 4B 4A 3A 2A dummy}
-set m2_upper {dummy 2A 3A 4A 4B 3B 2B dummy}
-set m2_nets [dict create 2A {DA IOUTP GA} 3A {DA GB GA} 4A {DC GA GA} \
-                 4B {DC GB GB} 3B {DB GA GB} 2B {DB IOUTN GB}]
-set m2_order {S GA DA DB DC IOUTP IOUTN GB}   ;# GA and GB kept apart
-set m2_left [expr {$m2_x0 - 1.3}]
-set m2_right [expr {$m2_x0 + 21 + 1.3}]
+# FAST SET: M2 TO M4 (W=15 L=2) AND M1 (W=6 L=3)
+m2_rows fast $m2_x0 $m2_lower_y $m2_upper_y 15 2 3 1.85
+m1_rows fast [expr {$m2_x0 + 2.5}] $m1_lower_y $m1_upper_y 6 3 4 1.5
 
-foreach {row y edge source_side drain_side} [list lower $m2_lower_y bottom left right \
-                                                  upper $m2_upper_y top right left] {
-    set tracks [dict create]
-    set k 0
-    foreach net $m2_order {
-        dict set tracks $net [expr {$y - 6.475 + 1.85 * $k}]
-        incr k
-    }
-    set sign [expr {$edge eq "top" ? 1 : -1}]
-    set gate_tracks [dict create GA [expr {$y + $sign * 8.45}] GB [expr {$y + $sign * 9.15}]]
-    set m2_tracks($row) $tracks
-    set m2_gate_tracks($row) $gate_tracks
-
-    set k 0
-    foreach part [set m2_$row] {
-        set name m2_${row}_$k
-        mos $name nfet_01v8 15 2 [expr {$m2_x0 + 3 * $k}] $y
-        if {$part eq "dummy"} {
-            dummy $name
-            sd $name left [dict get $tracks S]
-            sd $name right [dict get $tracks S]
-        } else {
-            lassign [dict get $m2_nets $part] source drain g
-            sd $name $source_side [dict get $tracks $source]
-            sd $name $drain_side [dict get $tracks $drain]
-            gate $name $edge [dict get $gate_tracks $g]
-        }
-        incr k
-    }
-    foreach {net ty} $tracks {
-        if {$net eq "S"} { continue }
-        hwire m2 $ty $m2_left $m2_right [expr {$net in {GA GB} ? 0.3 : 0.5}]
-    }
-    foreach {net ty} $gate_tracks {
-        hwire m2 $ty [expr {$m2_x0 + 3 - 1.0}] [expr {$m2_x0 + 18 + 1.0}] 0.3
-    }
-}
-
-# p-well ties of the M2 to M4 rows
-# Magic rebuilds the p-well from GDS only around diffusion, so each block of rows gets
-# tap strips of its own within 1 um of its end fingers.
-set tap_bottom [expr {$m2_lower_y - 7.5}]
-set tap_top [expr {$m2_upper_y + 7.5}]
-set m2_tap_left [expr {$m2_x0 - 2.39}]
-set m2_tap_right [expr {$m2_x0 + 21 + 1.79}]
-tap p $m2_tap_left $tap_bottom [expr {$m2_tap_left + 0.6}] $tap_top
-tap p $m2_tap_right $tap_bottom [expr {$m2_tap_right + 0.6}] $tap_top
-foreach row {lower upper} {
-    set y [dict get $m2_tracks($row) S]
-    via1 [expr {$m2_tap_left + 0.3}] $y
-    via1 [expr {$m2_tap_right + 0.3}] $y
-}
-hwire m2 [dict get $m2_tracks(lower) S] $m2_tap_left [expr {$m2_tap_right + 0.6}] 0.5
-
-# M1A, M1B, M1C: two rows of W=6 L=3 fingers, A B C over C B A
-set m1_x0 [expr {$m2_x0 + 2.5}]
-set m1_lower {dummy C B A dummy}
-set m1_upper {dummy A B C dummy}
-set m1_nets [dict create A {DA VINP} B {DB VINN} C {DC GC}]
-set m1_order {S DA DB DC}
-set m1_left [expr {$m1_x0 - 1.8}]
-set m1_right [expr {$m1_x0 + 16 + 1.8}]
-
-foreach {row y edge source_side drain_side} [list lower $m1_lower_y bottom left right \
-                                                  upper $m1_upper_y top right left] {
-    set tracks [dict create]
-    set k 0
-    foreach net $m1_order {
-        dict set tracks $net [expr {$y - 2.25 + 1.5 * $k}]
-        incr k
-    }
-    set sign [expr {$edge eq "top" ? 1 : -1}]
-    set gate_tracks [dict create VINP [expr {$y + $sign * 3.95}] VINN [expr {$y + $sign * 4.65}] \
-                         GC [expr {$y + $sign * 5.35}]]
-    set m1_tracks($row) $tracks
-    set m1_gate_tracks($row) $gate_tracks
-
-    set k 0
-    foreach part [set m1_$row] {
-        set name m1_${row}_$k
-        mos $name nfet_01v8_lvt 6 3 [expr {$m1_x0 + 4 * $k}] $y
-        if {$part eq "dummy"} {
-            dummy $name
-            sd $name left [dict get $tracks S]
-            sd $name right [dict get $tracks S]
-        } else {
-            lassign [dict get $m1_nets $part] drain g
-            sd $name $source_side [dict get $tracks S]
-            sd $name $drain_side [dict get $tracks $drain]
-            gate $name $edge [dict get $gate_tracks $g]
-        }
-        incr k
-    }
-    foreach {net ty} $tracks {
-        if {$net eq "S"} { continue }
-        hwire m2 $ty $m1_left $m1_right 0.5
-    }
-}
-
-# p-well ties of the M1 rows
-set m1_tap_left [expr {$m1_x0 - 1.79 - 1.1}]
-set m1_tap_right [expr {$m1_x0 + 16 + 1.79 + 0.5}]
-tap p $m1_tap_left [expr {$m1_lower_y - 3}] [expr {$m1_tap_left + 0.6}] [expr {$m1_upper_y + 3}]
-tap p $m1_tap_right [expr {$m1_lower_y - 3}] [expr {$m1_tap_right + 0.6}] [expr {$m1_upper_y + 3}]
-foreach row {lower upper} {
-    set y [dict get $m1_tracks($row) S]
-    hwire m2 $y $m1_tap_left [expr {$m1_tap_right + 0.6}] 0.5
-    via1 [expr {$m1_tap_left + 0.3}] $y
-    via1 [expr {$m1_tap_right + 0.3}] $y
-}
-
-# VERTICAL NETS IN THE ISOLATED WELL (metal3)
+# FAST SET: VERTICAL NETS IN THE WELL (metal3)
+# The slow set's nets take the same columns in its own well, so IOUTP and IOUTN run
+# straight through both.
 set column [dict create]
 set x [expr {$iso_left + 7.4}]
 foreach net {GA DA DB DC GC S IOUTP IOUTN GB} {
     dict set column $net $x
+    dict set column ${net}S $x
     set x [expr {$x + 0.8}]
 }
 
 proc column {net y1 y2 landings} {
     global column
-    set x [dict get $column $net]
-    vwire m3 $x [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] 0.4
-    foreach y $landings {
-        via2 $x $y
-    }
+    riser [dict get $column $net] $y1 $y2 $landings
 }
 
 foreach net {GA GB} {
     set landings [list [dict get $cascode_track $net]]
     foreach row {lower upper} {
-        lappend landings [dict get $m2_gate_tracks($row) $net] [dict get $m2_tracks($row) $net]
+        lappend landings [dict get $m2_gate_tracks(fast,$row) $net] [dict get $m2_tracks(fast,$row) $net]
     }
-    column $net [lindex $landings 0] [dict get $m2_gate_tracks(upper) $net] $landings
+    column $net [lindex $landings 0] [dict get $m2_gate_tracks(fast,upper) $net] $landings
 }
-column GC [dict get $cascode_track GC] [dict get $m1_gate_tracks(upper) GC] \
-    [list [dict get $cascode_track GC] [dict get $m1_gate_tracks(lower) GC] [dict get $m1_gate_tracks(upper) GC]]
+column GC [dict get $cascode_track GC] [dict get $m1_gate_tracks(fast,upper) GC] \
+    [list [dict get $cascode_track GC] [dict get $m1_gate_tracks(fast,lower) GC] \
+         [dict get $m1_gate_tracks(fast,upper) GC]]
 foreach net {DA DB DC} {
     set landings {}
-    foreach row {lower upper} {
-        lappend landings [dict get $m2_tracks($row) $net]
-    }
-    foreach row {lower upper} {
-        lappend landings [dict get $m1_tracks($row) $net]
+    foreach block {m2 m1} {
+        foreach row {lower upper} {
+            lappend landings [dict get [set ${block}_tracks(fast,$row)] $net]
+        }
     }
     column $net [lindex $landings 0] [lindex $landings end] $landings
 }
-column S [dict get $m2_tracks(lower) S] [dict get $m1_tracks(upper) S] \
-    [list [dict get $m2_tracks(lower) S] [dict get $m2_tracks(upper) S] \
-         [dict get $m1_tracks(lower) S] [dict get $m1_tracks(upper) S]]
-foreach net {IOUTP IOUTN} index {5 6} {
-    set y [dict get $m2_tracks(lower) $net]
-    column $net $y $cell_height [list $y [dict get $m2_tracks(upper) $net]]
-    set x [dict get $column $net]
-    pin $net $index m3 [expr {$x - 0.2}] [expr {$cell_height - 1.0}] [expr {$x + 0.2}] $cell_height
+set landings {}
+foreach block {m2 m1} {
+    foreach row {lower upper} {
+        lappend landings [dict get [set ${block}_tracks(fast,$row)] S]
+    }
+}
+column S [lindex $landings 0] [lindex $landings end] $landings
+
+# SLOW SET: ISOLATED P-WELL
+set slow_dnwell_left [expr {$slow_iso_left - $ring_inside}]
+set slow_dnwell_right [expr {$slow_iso_right + $ring_inside}]
+set slow_dnwell_bottom [expr {$slow_iso_bottom - $ring_inside}]
+set slow_dnwell_top [expr {$slow_iso_top + $ring_inside}]
+rect dnwell $slow_dnwell_left $slow_dnwell_bottom $slow_dnwell_right $slow_dnwell_top
+isolation_ring $slow_iso_left $slow_iso_bottom $slow_iso_right $slow_iso_top
+
+# The ring reaches VDD through the fast well's ring, which sits on the PMOS well.
+set strap_x 50.0
+set strap_low [expr {$iso_top + $ring_band - 0.8}]
+set strap_high [expr {$slow_iso_bottom - $ring_band + 0.8}]
+via12 $strap_x $strap_low
+via12 $strap_x $strap_high
+vwire m3 $strap_x [expr {$strap_low - 0.19}] [expr {$strap_high + 0.19}] 0.4
+
+# SLOW SET: M1 (W=3 L=6) AND M2 TO M4 (W=7.5 L=4)
+m1_rows slow $slow_m1_x0 $slow_m1_lower_y $slow_m1_upper_y 3 6 7 0.75
+m2_rows slow $slow_m2_x0 $slow_m2_lower_y $slow_m2_upper_y 7.5 4 5 0.9
+
+# The end taps are too far from the middle fingers of these rows (LU.2.1), so one more
+# strip runs between each pair of rows, tied to the end taps on metal1.
+foreach extent [list $m1_extent(slow) $m2_extent(slow)] \
+        lower [list $slow_m1_lower_y $slow_m2_lower_y] upper [list $slow_m1_upper_y $slow_m2_upper_y] {
+    set tap_left [dict get $extent tap_left]
+    set tap_right [dict get $extent tap_right]
+    set y [expr {($lower + $upper) / 2.0}]
+    tap p [expr {$tap_left + 0.9}] [expr {$y - 0.3}] [expr {$tap_right - 0.3}] [expr {$y + 0.3}]
+    hwire m1 $y $tap_left [expr {$tap_right + 0.6}] 0.48
 }
 
 # INPUTS AND MIM CAPACITORS
@@ -479,31 +602,32 @@ set plate_right [expr {$mim_x + 11.93}]
 set vinp_x [expr {$plate_right + 1.5}]
 set vinn_x [expr {$vinp_x + 0.8}]
 
-set vinp_low [dict get $m1_gate_tracks(lower) VINP]
-set vinp_high [dict get $m1_gate_tracks(upper) VINP]
+# Both sets' inputs hang on the same two columns, which run up past the fast well.
+set vinp_low [dict get $m1_gate_tracks(fast,lower) VINP]
+set vinp_high [dict get $m1_gate_tracks(slow,upper) VINP]
 vwire m3 $vinp_x [expr {$vinp_low - 0.2}] [expr {$vinp_high + 0.2}] 0.4
 rect m3 [expr {$plate_right - 0.1}] [expr {$cxp_y + 2.0}] [expr {$vinp_x + 0.2}] [expr {$cxp_y + 4.0}]
-foreach y [list $vinp_low $vinp_high] {
-    via2 $vinp_x $y
-    hwire m2 $y $vinp_x $m1_right 0.4
-}
 via2 $vinp_x [expr {$cxp_y + 6.3}]
 hwire m2 [expr {$cxp_y + 6.3}] 0.0 $vinp_x 0.4
 pin VINP 3 m2 0.0 [expr {$cxp_y + 6.1}] 1.0 [expr {$cxp_y + 6.5}]
 
 set vinn_low [expr {$cxn_y + 1.3}]
-set vinn_high [dict get $m1_gate_tracks(upper) VINN]
+set vinn_high [dict get $m1_gate_tracks(slow,upper) VINN]
 vwire m3 $vinn_x [expr {$vinn_low - 1.0}] [expr {$vinn_high + 0.2}] 0.4
 rect m3 [expr {$plate_right - 0.1}] [expr {$vinn_low - 1.0}] [expr {$vinn_x + 0.2}] [expr {$vinn_low + 1.0}]
-foreach y [list [dict get $m1_gate_tracks(lower) VINN] $vinn_high] {
-    via2 $vinn_x $y
-    hwire m2 $y $vinn_x $m1_right 0.4
-}
 via2 $vinn_x $vinn_low
 hwire m2 $vinn_low 0.0 $vinn_x 0.4
 pin VINN 4 m2 0.0 [expr {$vinn_low - 0.2}] 1.0 [expr {$vinn_low + 0.2}]
 
-hwire m2 [dict get $m1_gate_tracks(upper) GC] $m1_left $m1_right 0.4
+foreach set {fast slow} {
+    foreach row {lower upper} {
+        foreach net {VINP VINN} x [list $vinp_x $vinn_x] {
+            set y [dict get $m1_gate_tracks($set,$row) $net]
+            via2 $x $y
+            hwire m2 $y $x [dict get $m1_extent($set) right] 0.4
+        }
+    }
+}
 
 # top plates to S, on metal4
 set s_x [dict get $column S]
@@ -512,10 +636,11 @@ foreach y [list $cxn_y $cxp_y] {
     hwire m4 $y [expr {$mim_x + 8.0}] [expr {$s_x + 0.18}] 0.6
 }
 
-# TAIL: MTR and MTF1..MTF6, W=20 L=2, one row with the gates on one bar
+# FAST SET: TAIL, MTR and MTF1..MTF6, W=20 L=2, one row with the gates on one bar
 set tail_units {S S S R S S S}
 set tail_names {MTF1 MTF2 MTF3 MTR MTF4 MTF5 MTF6}
-set tail_track [dict create VSS [expr {$tail_y - 6}] R [expr {$tail_y - 2}] S [dict get $m2_tracks(upper) S]]
+set tail_track [dict create VSS [expr {$tail_y - 6}] R [expr {$tail_y - 2}] \
+                    S [dict get $m2_tracks(fast,upper) S]]
 set k 0
 foreach net $tail_units name $tail_names {
     mos $name nfet_01v8 20 2 [expr {$tail_x0 + 3 * $k}] $tail_y
@@ -528,9 +653,9 @@ set tail_right [expr {$tail_x0 + 18 + 1.3}]
 rect m1 [expr {$tail_x0 - 0.98}] [expr {$tail_y + 10.16}] [expr {$tail_x0 + 18.98}] [expr {$tail_y + 10.6}]
 hwire m2 [dict get $tail_track VSS] $tail_left [expr {$cell_width - 0.2}] 0.5
 # The upper M2 row's S track runs on over the tail drains.
-hwire m2 [dict get $tail_track S] $m2_tap_left $tail_right 0.5
+hwire m2 [dict get $tail_track S] [dict get $m2_extent(fast) tap_right] $tail_right 0.5
 
-# SMALL DEVICES: MCL, MTV, M5 and MK, W=5 except MCL
+# FAST SET: SMALL DEVICES, MCL, MTV, M5 and MK, W=5 except MCL
 set small_track [dict create VSS [expr {$small_y - 2}] R [expr {$small_y - 1}] S $small_y \
                      GC [expr {$small_y + 1}] TB [expr {$small_y + 2}]]
 mos MCL nfet_01v8 0.5 2 $tail_x0 $small_y
@@ -569,20 +694,18 @@ foreach net {VSS R S GC TB} {
 }
 proc tail_column {net y1 y2 landings} {
     global tail_column
-    set x [dict get $tail_column $net]
-    vwire m3 $x [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] 0.4
-    foreach y $landings {
-        via2 $x $y
-    }
+    riser [dict get $tail_column $net] $y1 $y2 $landings
 }
 tail_column R [dict get $tail_track R] [dict get $small_track R] \
     [list [dict get $tail_track R] [dict get $small_track R]]
 hwire m2 [dict get $tail_track R] $tail_left [expr {[dict get $tail_column R] + 0.2}] 0.5
 tail_column S [dict get $tail_track S] $small_y [list [dict get $tail_track S] $small_y]
-set gc_low [dict get $m1_gate_tracks(lower) GC]
+set gc_low [dict get $m1_gate_tracks(fast,lower) GC]
 tail_column GC [dict get $small_track GC] $gc_low [list [dict get $small_track GC] $gc_low]
-hwire m2 $gc_low $m1_left [expr {[dict get $tail_column GC] + 0.2}] 0.4
-set tb_low [dict get $source_track TB]
+hwire m2 $gc_low [dict get $m1_extent(fast) left] [expr {[dict get $tail_column GC] + 0.2}] 0.4
+# TB runs only from the first MPTC unit to its column, away from GC.
+set tb_low [dict get $cascode_track TB]
+hwire m2 $tb_low [expr {[strip cascode4 right] - 0.3}] [expr {[dict get $tail_column TB] + 0.2}] 0.5
 tail_column TB $tb_low [dict get $small_track TB] [list $tb_low [dict get $small_track TB]]
 via12 [dict get $tail_column TB] [expr {$tail_y + 10.38}]
 
@@ -598,11 +721,150 @@ foreach y [list [dict get $tail_track VSS] [dict get $small_track VSS]] {
     via1 [expr {$cell_width - 0.5}] $y
 }
 
+# SLOW SET: TAIL, MTRS and MTFS1..MTFS6, W=10 L=4
+set slow_tail_units {S S S R S S S}
+set slow_tail_names {MTFS1 MTFS2 MTFS3 MTRS MTFS4 MTFS5 MTFS6}
+set slow_tail_track [dict create VSS [expr {$slow_tail_y - 3}] R [expr {$slow_tail_y - 1}] \
+                         S [expr {$slow_tail_y + 1}]]
+set k 0
+foreach net $slow_tail_units name $slow_tail_names {
+    mos $name nfet_01v8 10 4 [expr {$slow_tail_x0 + 5 * $k}] $slow_tail_y
+    sd $name left [dict get $slow_tail_track VSS]
+    sd $name right [dict get $slow_tail_track $net]
+    incr k
+}
+set slow_tail_left [expr {$slow_tail_x0 - 2.3}]
+set slow_tail_right [expr {$slow_tail_x0 + 30 + 2.3}]
+rect m1 [expr {$slow_tail_x0 - 1.98}] [expr {$slow_tail_y + 5.16}] \
+    [expr {$slow_tail_x0 + 31.98}] [expr {$slow_tail_y + 5.6}]
+foreach net {R S} {
+    hwire m2 [dict get $slow_tail_track $net] $slow_tail_left $slow_tail_right 0.5
+}
+
+# SLOW SET: SMALL DEVICES, MCLS, MTVS, MKS and M5S, W=2.5 except MCLS
+# Three tracks pass through the row. The lower one carries VSS, RS and GCS in separate
+# pieces, the middle one SS, the upper one TBS.
+set small_low [expr {$slow_small_y - 0.8}]
+set small_high [expr {$slow_small_y + 0.8}]
+mos MCLS nfet_01v8 0.5 8 $slow_small_x0 $slow_small_y
+mos MTVS nfet_01v8 2.5 8 [expr {$slow_small_x0 + 9.2}] $slow_small_y
+mos MKS nfet_01v8 2.5 4 [expr {$slow_small_x0 + 16.4}] $slow_small_y
+mos M5S nfet_01v8 2.5 4 [expr {$slow_small_x0 + 21.4}] $slow_small_y
+
+# MCLS is a diode on TBS
+tie MCLS top left
+sd MCLS right $slow_small_y
+gate MCLS top $small_high
+
+sd MTVS left $small_low
+sd MTVS right $slow_small_y
+set slow_vcm_y [expr {$slow_small_y + 2.6}]
+gate MTVS top $slow_vcm_y
+
+# M5S is a diode on GCS and shares its gate bar with MKS
+sd M5S left $slow_small_y
+sd M5S right $small_low
+tie M5S top right
+sd MKS right $small_high
+rect m1 [expr {[field MKS cx] - 1.98}] [expr {[gatey MKS top] - 0.115}] \
+    [expr {[field M5S cx] + 1.98}] [expr {[gatey M5S top] + 0.115}]
+
+hwire m2 $small_low [strip M5S right] [expr {[dict get $riser_x GCS] + 0.2}] 0.3
+hwire m2 $slow_small_y [strip MCLS right] [expr {[dict get $riser_x SS] + 0.2}] 0.3
+hwire m2 $small_high [field MCLS cx] [expr {[dict get $riser_x TBS] + 0.2}] 0.3
+
+# RS straight down from MKS to the tail row
+set rs_x [strip MKS left]
+via12 $rs_x $small_low
+riser $rs_x [dict get $slow_tail_track R] $small_low [list [dict get $slow_tail_track R]]
+
+# substrate tie ring around the slow tail, on VSS
+lassign $slow_ring ring_x1 ring_y1 ring_x2 ring_y2
+tapring p $ring_x1 $ring_y1 $ring_x2 $ring_y2 0.6
+set vss_y [dict get $slow_tail_track VSS]
+hwire m2 $vss_y $ring_x1 [expr {$cell_width - 0.2}] 0.5
+foreach x [list [expr {$ring_x1 + 0.3}] [expr {$ring_x2 - 0.3}] [expr {$cell_width - 0.5}]] {
+    via1 $x $vss_y
+}
+via1 [expr {$ring_x1 + 0.3}] $small_low
+hwire m2 $small_low [expr {$ring_x1 + 0.3}] [strip MTVS left] 0.3
+
+# VCM from the fast set's line
+set vcm_x 97.5
+hwire m2 $slow_vcm_y [field MTVS cx] [expr {$vcm_x + 0.2}] 0.4
+riser $vcm_x $vcm_y $slow_vcm_y [list $vcm_y $slow_vcm_y]
+
+# SLOW SET: RISERS RIGHT OF THE TAILS (metal3)
+# GAS, GBS, GCS and TBS rise from the slow cascode row, and turn left to the slow well on
+# metal2 in the gap between the two wells, together with SS.
+set gap_track [dict create]
+set y [expr {$iso_top + $ring_band + 0.9}]
+foreach net {GAS GBS GCS SS} {
+    dict set gap_track $net $y
+    set y [expr {$y + 0.8}]
+}
+
+set slow_bar_y [expr {$slow_tail_y + 5.38}]
+via12 [dict get $riser_x TBS] $slow_bar_y
+
+foreach {net landings} [list \
+        GAS [list [dict get $slow_track GAS] [dict get $gap_track GAS]] \
+        GBS [list [dict get $slow_track GBS] [dict get $gap_track GBS]] \
+        GCS [list [dict get $slow_track GCS] $small_low [dict get $gap_track GCS]] \
+        TBS [list [dict get $slow_track TBS] $slow_bar_y $small_high] \
+        SS [list [dict get $slow_tail_track S] $slow_small_y [dict get $gap_track SS]]] {
+    riser [dict get $riser_x $net] [lindex $landings 0] [lindex $landings end] $landings
+}
+foreach {net y} $gap_track {
+    hwire m2 $y [dict get $column $net] [expr {[dict get $riser_x $net] + 0.2}] 0.4
+}
+
+# SLOW SET: VERTICAL NETS IN THE WELL (metal3)
+foreach net {GA GB} {
+    set landings [list [dict get $gap_track ${net}S]]
+    foreach row {lower upper} {
+        lappend landings [dict get $m2_gate_tracks(slow,$row) $net] [dict get $m2_tracks(slow,$row) $net]
+    }
+    column ${net}S [lindex $landings 0] [dict get $m2_gate_tracks(slow,upper) $net] $landings
+}
+column GCS [dict get $gap_track GCS] [dict get $m1_gate_tracks(slow,upper) GC] \
+    [list [dict get $gap_track GCS] [dict get $m1_gate_tracks(slow,lower) GC] \
+         [dict get $m1_gate_tracks(slow,upper) GC]]
+foreach net {DA DB DC} {
+    set landings {}
+    foreach block {m1 m2} {
+        foreach row {lower upper} {
+            lappend landings [dict get [set ${block}_tracks(slow,$row)] $net]
+        }
+    }
+    column ${net}S [lindex $landings 0] [lindex $landings end] $landings
+}
+set landings [list [dict get $gap_track SS]]
+foreach block {m1 m2} {
+    foreach row {lower upper} {
+        lappend landings [dict get [set ${block}_tracks(slow,$row)] S]
+    }
+}
+column SS [lindex $landings 0] [lindex $landings end] $landings
+
+# OUTPUTS THROUGH BOTH WELLS
+foreach net {IOUTP IOUTN} index {5 6} {
+    set landings {}
+    foreach set {fast slow} {
+        foreach row {lower upper} {
+            lappend landings [dict get $m2_tracks($set,$row) $net]
+        }
+    }
+    column $net [lindex $landings 0] [expr {$cell_height - 0.2}] $landings
+    set x [dict get $column $net]
+    pin $net $index m3 [expr {$x - 0.2}] [expr {$cell_height - 1.0}] [expr {$x + 0.2}] $cell_height
+}
+
 # REMAINING PORTS
 # VBN and VBNC reach no device in this cell, but keep their pins for the level above.
 pin VSS 2 m1 94.0 0.2 96.0 0.8
-pin VBN 8 m2 [expr {$cell_width - 1.0}] 92.0 $cell_width 92.4
-pin VBNC 9 m2 [expr {$cell_width - 1.0}] 94.0 $cell_width 94.4
+pin VBN 8 m2 [expr {$cell_width - 1.0}] 150.0 $cell_width 150.4
+pin VBNC 9 m2 [expr {$cell_width - 1.0}] 152.0 $cell_width 152.4
 
 # OUTPUT
 writeall force
