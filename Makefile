@@ -57,6 +57,8 @@ mismatch: netlist layout
 	signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100 | tee build/mismatch/gm_offset.txt
 	signoff sim signoff/vfc.toml gm_dc --corner tt --samples 30 | tee build/mismatch/gm_dc.txt
 	signoff sim signoff/vfc.toml offset_budget --corner tt --samples 30 | tee build/mismatch/offset_budget.txt
+	signoff sim signoff/vfc.toml gm_offset_slow --corner tt --samples 100 | tee build/mismatch/gm_offset_slow.txt
+	signoff sim signoff/vfc.toml gm_dc_slow --corner tt --samples 30 | tee build/mismatch/gm_dc_slow.txt
 
 # outside CI: datasheet plots in doc/, with matplotlib installed for this python3 first
 plots: netlist layout

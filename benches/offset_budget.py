@@ -14,6 +14,11 @@ QUIET = "1e12"
 
 
 # DEVICE GROUPS
+# The slow set is off in the fast range that gm_offset runs, so its devices form a group of
+# their own rather than joining the fast set's.
+SLOW_NETS = {"ss", "das", "dbs", "dcs", "gas", "gbs", "gcs", "tbs", "rs"}
+
+
 def group(cell, model, nodes):
     drain, gate, source, _ = (node.lower() for node in nodes)
     ends = {drain, source}
@@ -25,6 +30,8 @@ def group(cell, model, nodes):
         return "other"
     if gate == source and drain == source:
         return "dummy"
+    if {drain, gate, source} & SLOW_NETS:
+        return "slow_set"
     if model.endswith("pfet_01v8_lvt"):
         return "sources" if gate == "vbp" else "source_cascodes"
     if gate in ("vinp", "vinn"):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import offset_budget  # noqa: E402
 
 NETLIST = """* extracted core and two schematic cells
-.subckt vfc_gm VDD VSS VINP VINN IOUTP IOUTN VCM VBN VBNC VBP VBPC
+.subckt vfc_gm VDD VSS VINP VINN IOUTP IOUTN VCM VBN VBNC VBP VBPCF VBPCS
 X0 s VINP da s sky130_fd_pr__nfet_01v8_lvt ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=3
 X1 s s s s sky130_fd_pr__nfet_01v8_lvt ad=1.74 pd=12.58 as=0 ps=0 w=6 l=3
 X2 dc gc s s sky130_fd_pr__nfet_01v8_lvt ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=3
@@ -18,8 +18,9 @@ X3 IOUTP ga da s sky130_fd_pr__nfet_01v8 ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 
 X4 gb ga da s sky130_fd_pr__nfet_01v8 ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 l=2
 X5 dc gb gb s sky130_fd_pr__nfet_01v8 ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 l=2
 X6 px VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=6
-X7 gb VBPC px VDD sky130_fd_pr__pfet_01v8_lvt ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=1
+X7 gb VBPCF px VDD sky130_fd_pr__pfet_01v8_lvt ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=1
 X8 s tb VSS VSS sky130_fd_pr__nfet_01v8 ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=2
+X9 das VINP ss ss sky130_fd_pr__nfet_01v8_lvt ad=0.87 pd=6.58 as=0.87 ps=6.58 w=3 l=6
 C0 s VSS 1f
 .ends vfc_gm
 .subckt vfc_bias VDD VSS IREF VBN VBNC VBP VBPC EN
@@ -31,8 +32,8 @@ XMSP NS IOUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=30 nf=2 mult=1 m=1
 .ends
 """
 
-GROUPS = ["m1ab", "dummy", "m1c", "m2", "m3", "m4", "sources", "source_cascodes", "gm_other", "bias",
-          "relax"]
+GROUPS = ["m1ab", "dummy", "m1c", "m2", "m3", "m4", "sources", "source_cascodes", "gm_other",
+          "slow_set", "bias", "relax"]
 
 
 class Groups(unittest.TestCase):

@@ -321,3 +321,300 @@ C {lab_pin.sym} 2300 -100 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 -160 0 1 {name=l30 sig_type=std_logic lab=VBNC}
 C {lab_wire.sym} 240 -190 0 1 {name=l31 sig_type=std_logic lab=nr}
 C {lab_wire.sym} 500 -150 0 1 {name=l32 sig_type=std_logic lab=n1}
+C {ipin.sym} 2500 -420 0 0 {name=p9 lab=RANGE}
+C {opin.sym} 3500 -240 0 0 {name=p10 lab=SLOW}
+C {opin.sym} 3500 -200 0 0 {name=p11 lab=FAST}
+C {opin.sym} 3500 -1240 0 0 {name=p12 lab=VBPCF}
+C {opin.sym} 3500 -1200 0 0 {name=p13 lab=VBPCS}
+T {RANGE LATCH} 2600 -700 0 0 0.4 0.4 {}
+T {QUARTER REFERENCE} 4100 -700 0 0 0.4 0.4 {}
+T {CASCODE STEERING} 2600 -1300 0 0 0.4 0.4 {}
+T {RANGE passes while EN is low, and the loop
+holds it while the converter runs} 2600 -650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 -500 0 0 {name=MLIN
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 2660 -530 2660 -550 {lab=rl}
+N 2660 -470 2660 -450 {lab=RANGE}
+N 2660 -500 2680 -500 {lab=VSS}
+C {lab_pin.sym} 2660 -550 0 1 {name=l101 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 2660 -450 0 1 {name=l102 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 2620 -500 0 0 {name=l103 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2680 -500 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {input gate, open while EN is low} 2700 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 -340 0 0 {name=MLIP
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 2660 -370 2660 -390 {lab=rl}
+N 2660 -310 2660 -290 {lab=RANGE}
+N 2660 -340 2680 -340 {lab=VDD}
+C {lab_pin.sym} 2660 -390 0 1 {name=l105 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 2660 -290 0 1 {name=l106 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 2620 -340 0 0 {name=l107 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2680 -340 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 -500 0 0 {name=MF1P
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 3060 -530 3060 -550 {lab=VDD}
+N 3060 -470 3060 -450 {lab=FAST}
+N 3060 -500 3080 -500 {lab=VDD}
+C {lab_pin.sym} 3060 -550 0 1 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3060 -450 0 1 {name=l110 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 3020 -500 0 0 {name=l111 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 3080 -500 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 -340 0 0 {name=MF1N
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3060 -370 3060 -390 {lab=FAST}
+N 3060 -310 3060 -290 {lab=VSS}
+N 3060 -340 3080 -340 {lab=VSS}
+C {lab_pin.sym} 3060 -390 0 1 {name=l113 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 3060 -290 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 -340 0 0 {name=l115 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 3080 -340 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3340 -500 0 0 {name=MS1P
+W=1.68
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 3360 -530 3360 -550 {lab=VDD}
+N 3360 -470 3360 -450 {lab=SLOW}
+N 3360 -500 3380 -500 {lab=VDD}
+C {lab_pin.sym} 3360 -550 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3360 -450 0 1 {name=l118 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 3320 -500 0 0 {name=l119 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 3380 -500 0 1 {name=l120 sig_type=std_logic lab=VDD}
+T {drives the steering gates} 3400 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3340 -340 0 0 {name=MS1N
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3360 -370 3360 -390 {lab=SLOW}
+N 3360 -310 3360 -290 {lab=VSS}
+N 3360 -340 3380 -340 {lab=VSS}
+C {lab_pin.sym} 3360 -390 0 1 {name=l121 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 3360 -290 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 -340 0 0 {name=l123 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 3380 -340 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -500 0 0 {name=MLFN
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3720 -530 3720 -550 {lab=rl}
+N 3720 -470 3720 -450 {lab=SLOW}
+N 3720 -500 3740 -500 {lab=VSS}
+C {lab_pin.sym} 3720 -550 0 1 {name=l125 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 3720 -450 0 1 {name=l126 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 3680 -500 0 0 {name=l127 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3740 -500 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {feedback gate, closed while EN is high} 3760 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -340 0 0 {name=MLFP
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 3720 -370 3720 -390 {lab=rl}
+N 3720 -310 3720 -290 {lab=SLOW}
+N 3720 -340 3740 -340 {lab=VDD}
+C {lab_pin.sym} 3720 -390 0 1 {name=l129 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 3720 -290 0 1 {name=l130 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 3680 -340 0 0 {name=l131 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3740 -340 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4140 -160 0 0 {name=MNRS1
+W=3.75
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 4160 -190 4160 -210 {lab=nrs}
+N 4160 -130 4160 -110 {lab=VSS}
+N 4160 -160 4180 -160 {lab=VSS}
+C {lab_pin.sym} 4160 -210 0 1 {name=l133 sig_type=std_logic lab=nrs}
+C {lab_pin.sym} 4160 -110 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4120 -160 0 0 {name=l135 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 4180 -160 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {W=3.75 against MNR's 4: IREF/3.81 reaches
+the unit in the slow range, which re-centres
+the slow f0 on 0.5 MHz} 4200 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4440 -160 0 0 {name=MNRS2
+W=3.75
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 4460 -190 4460 -210 {lab=nrs}
+N 4460 -130 4460 -110 {lab=VSS}
+N 4460 -160 4480 -160 {lab=VSS}
+C {lab_pin.sym} 4460 -210 0 1 {name=l137 sig_type=std_logic lab=nrs}
+C {lab_pin.sym} 4460 -110 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420 -160 0 0 {name=l139 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 4480 -160 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4740 -160 0 0 {name=MNRS3
+W=3.75
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 4760 -190 4760 -210 {lab=nrs}
+N 4760 -130 4760 -110 {lab=VSS}
+N 4760 -160 4780 -160 {lab=VSS}
+C {lab_pin.sym} 4760 -210 0 1 {name=l141 sig_type=std_logic lab=nrs}
+C {lab_pin.sym} 4760 -110 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4720 -160 0 0 {name=l143 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 4780 -160 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4140 -400 0 0 {name=MSR
+W=4
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 4160 -430 4160 -450 {lab=IREF}
+N 4160 -370 4160 -350 {lab=nrs}
+N 4160 -400 4180 -400 {lab=VSS}
+C {lab_pin.sym} 4160 -450 0 1 {name=l145 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 4160 -350 0 1 {name=l146 sig_type=std_logic lab=nrs}
+C {lab_pin.sym} 4120 -400 0 0 {name=l147 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 4180 -400 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {lvt switch, under 5 mV drop} 4200 -425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 -1100 0 0 {name=MTFN
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 2660 -1130 2660 -1150 {lab=VBPC}
+N 2660 -1070 2660 -1050 {lab=VBPCF}
+N 2660 -1100 2680 -1100 {lab=VSS}
+C {lab_pin.sym} 2660 -1150 0 1 {name=l149 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 2660 -1050 0 1 {name=l150 sig_type=std_logic lab=VBPCF}
+C {lab_pin.sym} 2620 -1100 0 0 {name=l151 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 2680 -1100 0 1 {name=l152 sig_type=std_logic lab=VSS}
+T {VBPCF follows VBPC in the fast range} 2700 -1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 -1100 0 0 {name=MTFP
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 2960 -1130 2960 -1150 {lab=VBPC}
+N 2960 -1070 2960 -1050 {lab=VBPCF}
+N 2960 -1100 2980 -1100 {lab=VDD}
+C {lab_pin.sym} 2960 -1150 0 1 {name=l153 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 2960 -1050 0 1 {name=l154 sig_type=std_logic lab=VBPCF}
+C {lab_pin.sym} 2920 -1100 0 0 {name=l155 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 2980 -1100 0 1 {name=l156 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 -1100 0 0 {name=MUF
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 3260 -1130 3260 -1150 {lab=VDD}
+N 3260 -1070 3260 -1050 {lab=VBPCF}
+N 3260 -1100 3280 -1100 {lab=VDD}
+C {lab_pin.sym} 3260 -1150 0 1 {name=l157 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3260 -1050 0 1 {name=l158 sig_type=std_logic lab=VBPCF}
+C {lab_pin.sym} 3220 -1100 0 0 {name=l159 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 3280 -1100 0 1 {name=l160 sig_type=std_logic lab=VDD}
+T {VBPCF at VDD in the slow range} 3300 -1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3640 -1100 0 0 {name=MTSN
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3660 -1130 3660 -1150 {lab=VBPC}
+N 3660 -1070 3660 -1050 {lab=VBPCS}
+N 3660 -1100 3680 -1100 {lab=VSS}
+C {lab_pin.sym} 3660 -1150 0 1 {name=l161 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 3660 -1050 0 1 {name=l162 sig_type=std_logic lab=VBPCS}
+C {lab_pin.sym} 3620 -1100 0 0 {name=l163 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 3680 -1100 0 1 {name=l164 sig_type=std_logic lab=VSS}
+T {VBPCS follows VBPC in the slow range} 3700 -1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3940 -1100 0 0 {name=MTSP
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 3960 -1130 3960 -1150 {lab=VBPC}
+N 3960 -1070 3960 -1050 {lab=VBPCS}
+N 3960 -1100 3980 -1100 {lab=VDD}
+C {lab_pin.sym} 3960 -1150 0 1 {name=l165 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 3960 -1050 0 1 {name=l166 sig_type=std_logic lab=VBPCS}
+C {lab_pin.sym} 3920 -1100 0 0 {name=l167 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 3980 -1100 0 1 {name=l168 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4240 -1100 0 0 {name=MUS
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 4260 -1130 4260 -1150 {lab=VDD}
+N 4260 -1070 4260 -1050 {lab=VBPCS}
+N 4260 -1100 4280 -1100 {lab=VDD}
+C {lab_pin.sym} 4260 -1150 0 1 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4260 -1050 0 1 {name=l170 sig_type=std_logic lab=VBPCS}
+C {lab_pin.sym} 4220 -1100 0 0 {name=l171 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 4280 -1100 0 1 {name=l172 sig_type=std_logic lab=VDD}
+T {VBPCS at VDD in the fast range} 4300 -1125 0 0 0.2 0.2 {}
+C {capa.sym} 4500 -330 0 0 {name=CW2
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4500 -360 0 1 {name=l173 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 4500 -300 0 1 {name=l174 sig_type=std_logic lab=VSS}

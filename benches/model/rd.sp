@@ -5,9 +5,12 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 1.8
 iref refsup iref 10u
 
-xbias vdd 0 iref vbn vbnc vbp vbpc vdd vfc_bias
-xgm vdd 0 inp inn ioutp ioutn vcm vbn vbnc vbp vbpc vfc_gm
-xrelax vdd 0 ioutp ioutn vcm vbn vbnc vbp vbpc q qb vdd vc1 vc2 vfc_relax
+* fast range; EN is high throughout, so the range latch is steered by a nodeset
+vrange range 0 0
+.nodeset v(xbias.rl)=0
+xbias vdd 0 iref vbn vbnc vbp vbpc vdd range slow fast vbpcf vbpcs vfc_bias
+xgm vdd 0 inp inn ioutp ioutn vcm vbn vbnc vbp vbpcf vbpcs vfc_gm
+xrelax vdd 0 ioutp ioutn vcm vbn vbnc vbp vbpc q qb vdd vc1 vc2 slow fast vfc_relax
 
 vref vref_s 0 0.9
 rref vref_s vref 1k
