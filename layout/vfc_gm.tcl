@@ -847,6 +847,21 @@ foreach block {m1 m2} {
 }
 column SS [lindex $landings 0] [lindex $landings end] $landings
 
+# Plain labels on the slow set's inner nets, so that benches can still probe them in a
+# layout whose wiring a planted fault has changed.
+proc probe_label {net x y} {
+    box [grid [expr {$x - 0.2}]] [grid [expr {$y - 0.2}]] [grid [expr {$x + 0.2}]] [grid [expr {$y + 0.2}]]
+    label $net center m3
+}
+foreach net {GAS GBS} {
+    probe_label $net [dict get $column $net] [dict get $m2_gate_tracks(slow,lower) [string range $net 0 1]]
+}
+foreach net {DA DB DC} {
+    probe_label ${net}S [dict get $column ${net}S] [dict get $m1_tracks(slow,lower) $net]
+}
+probe_label SS [dict get $column SS] [dict get $gap_track SS]
+probe_label TBS [dict get $riser_x TBS] $slow_bar_y
+
 # OUTPUTS THROUGH BOTH WELLS
 foreach net {IOUTP IOUTN} index {5 6} {
     set landings {}

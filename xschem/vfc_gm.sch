@@ -898,3 +898,28 @@ C {lab_pin.sym} 3520 -190 0 1 {name=l294 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 -240 0 0 {name=l295 sig_type=std_logic lab=TBS}
 C {lab_pin.sym} 3540 -240 0 1 {name=l296 sig_type=std_logic lab=VSS}
 T {reference unit, Vds held at SS} 3550 -265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -540 0 0 {name=CXPS
+model=cap_mim_m3_1
+W=12
+L=12
+MF=1
+spiceprefix=X
+}
+N 4700 -570 4700 -590 {lab=SS}
+N 4700 -510 4700 -490 {lab=VINP}
+C {lab_pin.sym} 4700 -590 0 1 {name=l400 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 4700 -490 0 1 {name=l401 sig_type=std_logic lab=VINP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -540 0 0 {name=CXNS
+model=cap_mim_m3_1
+W=12
+L=12
+MF=1
+spiceprefix=X
+}
+N 5000 -570 5000 -590 {lab=SS}
+N 5000 -510 5000 -490 {lab=VINN}
+C {lab_pin.sym} 5000 -590 0 1 {name=l402 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 5000 -490 0 1 {name=l403 sig_type=std_logic lab=VINN}
+T {0.3 pF each: the slow well's junction and the
+stack follow a common-mode step through them,
+against 0.12 to 0.5 pF tried on the extracted core} 4730 -620 0 0 0.2 0.2 {}
