@@ -60,6 +60,13 @@ proc via12 {x y} {
     via2 $x $y
 }
 
+# Stacked via2 and via3, from metal2 up to metal4, with the metal3 pad at its minimum area
+proc via23 {x y} {
+    via2 $x $y
+    via3 $x $y
+    square m3 $x $y 0.5
+}
+
 # Tap strip with contacts up to metal1
 proc tap {kind x1 y1 x2 y2} {
     lassign [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}] diffusion contact
@@ -107,9 +114,9 @@ proc mos {name model w l cx cy} {
     dict set device $name [dict create cx $cx cy $cy w $w l $l gate $offset]
 }
 
-proc mim {name cx cy} {
+proc mim {name cx cy {size 22}} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 22 l 22
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
     select cell $name
     # Mirrored, so the bottom plate's metal4 contact lies on the far side from the core
     sideways
@@ -178,7 +185,7 @@ proc dummy {name} {
 # M2 to M4 of one set: two rows of fingers, the upper row turned by 180 degrees. The
 # tracks and extents are kept per set and row for the columns that join the rows.
 proc m2_rows {set x0 lower_y upper_y w l pitch spread} {
-    global m2_tracks m2_gate_tracks m2_extent
+    global m2_tracks m2_gate_tracks m2_extent output_x
     set parts(lower) {dummy 2B 3B 4B 4A 3A 2A dummy}
     set parts(upper) {dummy 2A 3A 4A 4B 3B 2B dummy}
     set nets [dict create 2A {DA IOUTP GA} 3A {DA GB GA} 4A {DC GA GA} \
@@ -218,12 +225,21 @@ proc m2_rows {set x0 lower_y upper_y w l pitch spread} {
                 sd $name $source_side [dict get $tracks $source]
                 sd $name $drain_side [dict get $tracks $drain]
                 gate $name $edge [dict get $gate_tracks $g]
+                if {$drain in {IOUTP IOUTN}} {
+                    set output_end($drain) [strip $name $drain_side]
+                }
             }
             incr k
         }
+
+        # Each output track runs only from its finger to the output column.
         foreach {net ty} $tracks {
             if {$net eq "S"} {
                 hwire m2 $ty $tap_left [expr {$tap_right + 0.6}] 0.5
+            } elseif {$net in {IOUTP IOUTN}} {
+                set end $output_end($net)
+                set x [dict get $output_x $net]
+                hwire m2 $ty [expr {min($end, $x) - 0.25}] [expr {max($end, $x) + 0.25}] 0.3
             } else {
                 hwire m2 $ty $left $right [expr {$net in {GA GB} ? 0.3 : 0.5}]
             }
@@ -249,7 +265,7 @@ proc m2_rows {set x0 lower_y upper_y w l pitch spread} {
 
 # M1 of one set: two rows of fingers, A B C over C B A
 proc m1_rows {set x0 lower_y upper_y w l pitch spread} {
-    global m1_tracks m1_gate_tracks m1_extent
+    global m1_tracks m1_gate_tracks m1_extent input_x
     set parts(lower) {dummy C B A dummy}
     set parts(upper) {dummy A B C dummy}
     set nets [dict create A {DA VINP} B {DB VINN} C {DC GC}]
@@ -289,6 +305,7 @@ proc m1_rows {set x0 lower_y upper_y w l pitch spread} {
                 sd $name $source_side [dict get $tracks S]
                 sd $name $drain_side [dict get $tracks $drain]
                 gate $name $edge [dict get $gate_tracks $g]
+                set gate_x($g) [field $name cx]
             }
             incr k
         }
@@ -299,8 +316,14 @@ proc m1_rows {set x0 lower_y upper_y w l pitch spread} {
                 hwire m2 $ty $left $right 0.5
             }
         }
+
+        # input tracks only from their column to their finger
         foreach {net ty} $gate_tracks {
-            hwire m2 $ty $left $right 0.4
+            if {$net eq "GC"} {
+                hwire m2 $ty $left $right 0.4
+            } else {
+                hwire m2 $ty [dict get $input_x $net] [expr {$gate_x($net) + 0.25}] 0.4
+            }
         }
     }
 
@@ -394,10 +417,19 @@ set slow_ring [list 58.4 101.0 96.0 125.3]
 # slow set's risers on metal3, right of the tails
 set riser_x [dict create GAS 88.0 GBS 88.8 GCS 89.6 TBS 90.4 SS 91.2]
 
-# MIM column, left of the fast well
+# output columns, straight up through both wells
+set output_x [dict create IOUTN 43.0 IOUTP 53.5]
+
+# input columns, between the MIMs and the fast well
+set input_x [dict create VINP 26.5 VINN 28.2]
+
+# MIM column, left of the fast well, and the slow set's pair above it
 set mim_x 13.13
 set cxn_y 82.9
 set cxp_y 106.9
+set slow_mim_x 9.6
+set cxps_y 126.5
+set cxns_y 141.0
 
 # OUTER SUBSTRATE RING
 tapring p 0.2 0.2 [expr {$cell_width - 0.2}] [expr {$cell_height - 0.2}] 0.6
@@ -522,11 +554,10 @@ m2_rows fast $m2_x0 $m2_lower_y $m2_upper_y 15 2 3 1.85
 m1_rows fast [expr {$m2_x0 + 2.5}] $m1_lower_y $m1_upper_y 6 3 4 1.5
 
 # FAST SET: VERTICAL NETS IN THE WELL (metal3)
-# The slow set's nets take the same columns in its own well, so IOUTP and IOUTN run
-# straight through both.
+# The slow set's nets take the same columns in its own well.
 set column [dict create]
 set x [expr {$iso_left + 7.4}]
-foreach net {GA DA DB DC GC S IOUTP IOUTN GB} {
+foreach net {GA DA DB DC GC S GB} {
     dict set column $net $x
     dict set column ${net}S $x
     set x [expr {$x + 0.8}]
@@ -573,7 +604,7 @@ rect dnwell $slow_dnwell_left $slow_dnwell_bottom $slow_dnwell_right $slow_dnwel
 isolation_ring $slow_iso_left $slow_iso_bottom $slow_iso_right $slow_iso_top
 
 # The ring reaches VDD through the fast well's ring, which sits on the PMOS well.
-set strap_x 50.0
+set strap_x 56.0
 set strap_low [expr {$iso_top + $ring_band - 0.8}]
 set strap_high [expr {$slow_iso_bottom - $ring_band + 0.8}]
 via12 $strap_x $strap_low
@@ -599,8 +630,8 @@ foreach extent [list $m1_extent(slow) $m2_extent(slow)] \
 mim CXN $mim_x $cxn_y
 mim CXP $mim_x $cxp_y
 set plate_right [expr {$mim_x + 11.93}]
-set vinp_x [expr {$plate_right + 1.5}]
-set vinn_x [expr {$vinp_x + 0.8}]
+set vinp_x [dict get $input_x VINP]
+set vinn_x [dict get $input_x VINN]
 
 # Both sets' inputs hang on the same two columns, which run up past the fast well.
 set vinp_low [dict get $m1_gate_tracks(fast,lower) VINP]
@@ -622,9 +653,7 @@ pin VINN 4 m2 0.0 [expr {$vinn_low - 0.2}] 1.0 [expr {$vinn_low + 0.2}]
 foreach set {fast slow} {
     foreach row {lower upper} {
         foreach net {VINP VINN} x [list $vinp_x $vinn_x] {
-            set y [dict get $m1_gate_tracks($set,$row) $net]
-            via2 $x $y
-            hwire m2 $y $x [dict get $m1_extent($set) right] 0.4
+            via2 $x [dict get $m1_gate_tracks($set,$row) $net]
         }
     }
 }
@@ -635,6 +664,24 @@ foreach y [list $cxn_y $cxp_y] {
     via3 $s_x $y
     hwire m4 $y [expr {$mim_x + 8.0}] [expr {$s_x + 0.18}] 0.6
 }
+
+# SLOW SET: CXPS AND CXNS, 12 x 12
+mim CXPS $slow_mim_x $cxps_y 12
+mim CXNS $slow_mim_x $cxns_y 12
+set slow_plate_right [expr {$slow_mim_x + 6.93}]
+
+# CXNS reaches the VINN column just above the top of the VINP column.
+rect m3 [expr {$slow_plate_right - 0.1}] [expr {$cxps_y + 1.0}] [expr {$vinp_x + 0.2}] [expr {$cxps_y + 3.0}]
+set vinn_stub_y [expr {$vinp_high + 1.2}]
+hwire m3 $vinn_stub_y [expr {$slow_plate_right - 0.1}] [expr {$vinn_x + 0.2}] 1.0
+
+# top plates to the slow M1 block's lower SS track, on metal4
+set ss_x [expr {[dict get $m1_extent(slow) tap_left] + 0.3}]
+set ss_y [dict get $m1_tracks(slow,lower) S]
+set plate_bar_x [expr {$slow_mim_x + 4.0}]
+via23 $ss_x $ss_y
+vwire m4 $plate_bar_x $cxps_y $cxns_y 1.0
+hwire m4 $ss_y $plate_bar_x [expr {$ss_x + 0.18}] 0.6
 
 # FAST SET: TAIL, MTR and MTF1..MTF6, W=20 L=2, one row with the gates on one bar
 set tail_units {S S S R S S S}
@@ -847,8 +894,8 @@ foreach block {m1 m2} {
 }
 column SS [lindex $landings 0] [lindex $landings end] $landings
 
-# Plain labels on the slow set's inner nets, so that benches can still probe them in a
-# layout whose wiring a planted fault has changed.
+# Plain labels on both sets' inner nets, so that benches can still probe them in a layout
+# whose wiring a planted fault has changed.
 proc probe_label {net x y} {
     box [grid [expr {$x - 0.2}]] [grid [expr {$y - 0.2}]] [grid [expr {$x + 0.2}]] [grid [expr {$y + 0.2}]]
     label $net center m3
@@ -861,8 +908,18 @@ foreach net {DA DB DC} {
 }
 probe_label SS [dict get $column SS] [dict get $gap_track SS]
 probe_label TBS [dict get $riser_x TBS] $slow_bar_y
+foreach net {GA GB} {
+    probe_label $net [dict get $column $net] [dict get $m2_gate_tracks(fast,lower) $net]
+}
+foreach net {DA DB DC} {
+    probe_label $net [dict get $column $net] [dict get $m1_tracks(fast,lower) $net]
+}
+probe_label S [dict get $column S] [dict get $m2_tracks(fast,upper) S]
+probe_label TB [dict get $tail_column TB] [expr {$tail_y + 10.38}]
 
 # OUTPUTS THROUGH BOTH WELLS
+# The outputs rise on metal4, clear of the metal3 columns and further from both wells, to
+# keep their load and their coupling to the inner nets low.
 foreach net {IOUTP IOUTN} index {5 6} {
     set landings {}
     foreach set {fast slow} {
@@ -870,9 +927,12 @@ foreach net {IOUTP IOUTN} index {5 6} {
             lappend landings [dict get $m2_tracks($set,$row) $net]
         }
     }
-    column $net [lindex $landings 0] [expr {$cell_height - 0.2}] $landings
-    set x [dict get $column $net]
-    pin $net $index m3 [expr {$x - 0.2}] [expr {$cell_height - 1.0}] [expr {$x + 0.2}] $cell_height
+    set x [dict get $output_x $net]
+    vwire m4 $x [expr {[lindex $landings 0] - 0.2}] [expr {$cell_height - 0.2}] 0.4
+    foreach y $landings {
+        via23 $x $y
+    }
+    pin $net $index m4 [expr {$x - 0.2}] [expr {$cell_height - 1.0}] [expr {$x + 0.2}] $cell_height
 }
 
 # REMAINING PORTS
