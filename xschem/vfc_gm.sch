@@ -905,9 +905,9 @@ L=12
 MF=1
 spiceprefix=X
 }
-N 4700 -570 4700 -590 {lab=SS}
+N 4700 -570 4700 -590 {lab=cps}
 N 4700 -510 4700 -490 {lab=VINP}
-C {lab_pin.sym} 4700 -590 0 1 {name=l400 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 4700 -590 0 1 {name=l400 sig_type=std_logic lab=cps}
 C {lab_pin.sym} 4700 -490 0 1 {name=l401 sig_type=std_logic lab=VINP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -540 0 0 {name=CXNS
 model=cap_mim_m3_1
@@ -916,10 +916,43 @@ L=12
 MF=1
 spiceprefix=X
 }
-N 5000 -570 5000 -590 {lab=SS}
+N 5000 -570 5000 -590 {lab=cns}
 N 5000 -510 5000 -490 {lab=VINN}
-C {lab_pin.sym} 5000 -590 0 1 {name=l402 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 5000 -590 0 1 {name=l402 sig_type=std_logic lab=cns}
 C {lab_pin.sym} 5000 -490 0 1 {name=l403 sig_type=std_logic lab=VINN}
 T {0.3 pF each: the slow well's junction and the
 stack follow a common-mode step through them,
 against 0.12 to 0.5 pF tried on the extracted core} 4730 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5400 -540 0 0 {name=MCXP
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 5420 -570 5420 -590 {lab=SS}
+N 5420 -510 5420 -490 {lab=cps}
+N 5420 -540 5440 -540 {lab=VSS}
+C {lab_pin.sym} 5420 -590 0 1 {name=l410 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 5420 -490 0 1 {name=l411 sig_type=std_logic lab=cps}
+C {lab_pin.sym} 5380 -540 0 0 {name=l412 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 5440 -540 0 1 {name=l413 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5700 -540 0 0 {name=MCXN
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 5720 -570 5720 -590 {lab=SS}
+N 5720 -510 5720 -490 {lab=cns}
+N 5720 -540 5740 -540 {lab=VSS}
+C {lab_pin.sym} 5720 -590 0 1 {name=l414 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 5720 -490 0 1 {name=l415 sig_type=std_logic lab=cns}
+C {lab_pin.sym} 5680 -540 0 0 {name=l416 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 5740 -540 0 1 {name=l417 sig_type=std_logic lab=VSS}
+T {open in the fast range, so CXPS and CXNS
+do not load the inputs there} 5430 -610 0 0 0.2 0.2 {}
+C {ipin.sym} -200 -900 0 0 {name=p13 lab=SLOW}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -210 100 -210 {}
-L 4 -100 210 100 210 {}
-L 4 -100 -210 -100 210 {}
-L 4 100 -210 100 210 {}
+L 4 -100 250 100 250 {}
+L 4 -100 -210 -100 250 {}
+L 4 100 -210 100 250 {}
 T {@symname} -40 -6 0 0 0.3 0.3 {}
 T {@name} 105 -230 0 0 0.2 0.2 {}
 B 5 -122.5 -182.5 -117.5 -177.5 {name=VDD dir=inout}
@@ -49,3 +49,6 @@ T {VBPCF} -95 136 0 0 0.2 0.2 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=VBPCS dir=in}
 L 4 -120 180 -100 180 {}
 T {VBPCS} -95 176 0 0 0.2 0.2 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=SLOW dir=in}
+L 4 -120 220 -100 220 {}
+T {SLOW} -95 216 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ iref refsup iref 10u
 vrange range 0 0
 .nodeset v(xbias.rl)=0
 xbias vdd 0 iref vbn vbnc vbp vbpc vdd range slow fast vbpcf vbpcs vfc_bias
-xgm vdd 0 inp inn gp gn vcm vbn vbnc vbp vbpcf vbpcs vfc_gm
+xgm vdd 0 inp inn gp gn vcm vbn vbnc vbp vbpcf vbpcs slow vfc_gm
 vap gp ip 0
 van gn in 0
 xrelax vdd 0 ip in vcm vbn vbnc vbp vbpc q qb vdd vc1 vc2 slow fast vfc_relax

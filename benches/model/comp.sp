@@ -10,7 +10,7 @@ iref refsup iref 10u
 vrange range 0 0
 .nodeset v(xbias.rl)=0
 xbias vdd 0 iref vbn vbnc vbp vbpc vdd range slow fast vbpcf vbpcs vfc_bias
-xgm vdd 0 inp inn ioutp ioutn vcm vbn vbnc vbp vbpcf vbpcs vfc_gm
+xgm vdd 0 inp inn ioutp ioutn vcm vbn vbnc vbp vbpcf vbpcs slow vfc_gm
 xrelax vdd 0 ioutp ioutn vcm vbn vbnc vbp vbpc q qb en vc1 vc2 slow fast vfc_relax
 xcomp1 vdd 0 vc1 vref vbn s vfc_comp
 xcomp2 vdd 0 vc2 vref vbn r vfc_comp

@@ -9,7 +9,7 @@ iref refsup iref 10u
 vrange range 0 0
 .nodeset v(xbias.rl)=0
 xbias vdd 0 iref vbn vbnc vbp vbpc vdd range slow fast vbpcf vbpcs vfc_bias
-xgm vdd 0 inp inn ioutp ioutn vcm vbn vbnc vbp vbpcf vbpcs vfc_gm
+xgm vdd 0 inp inn ioutp ioutn vcm vbn vbnc vbp vbpcf vbpcs slow vfc_gm
 xrelax vdd 0 ioutp ioutn vcm vbn vbnc vbp vbpc q qb vdd vc1 vc2 slow fast vfc_relax
 
 vref vref_s 0 0.9
