@@ -429,7 +429,7 @@ set cxn_y 82.9
 set cxp_y 106.9
 set slow_mim_x 9.6
 set cxps_y 126.5
-set cxns_y 141.0
+set cxns_y 145.0   ;# capm.11 clearance to the switches' metal3 pads
 
 # OUTER SUBSTRATE RING
 tapring p 0.2 0.2 [expr {$cell_width - 0.2}] [expr {$cell_height - 0.2}] 0.6
@@ -675,13 +675,45 @@ rect m3 [expr {$slow_plate_right - 0.1}] [expr {$cxps_y + 1.0}] [expr {$vinp_x +
 set vinn_stub_y [expr {$vinp_high + 1.2}]
 hwire m3 $vinn_stub_y [expr {$slow_plate_right - 0.1}] [expr {$vinn_x + 0.2}] 1.0
 
-# top plates to the slow M1 block's lower SS track, on metal4
-set ss_x [expr {[dict get $m1_extent(slow) tap_left] + 0.3}]
+# SLOW SET: MCXP AND MCXN, W=1 L=0.15, IN THE SUBSTRATE BETWEEN CXPS AND CXNS
+# The pair sits on the line of the slow M1 block's lower SS track, which runs straight out
+# to the drains. The strips of an L=0.15 device are too close for two pads side by side, so
+# the drain vias sit below the middle of the strips and the source vias above it.
 set ss_y [dict get $m1_tracks(slow,lower) S]
-set plate_bar_x [expr {$slow_mim_x + 4.0}]
-via23 $ss_x $ss_y
-vwire m4 $plate_bar_x $cxps_y $cxns_y 1.0
-hwire m4 $ss_y $plate_bar_x [expr {$ss_x + 0.18}] 0.6
+set switch_y [expr {$ss_y + 0.25}]
+set plate_y [expr {$switch_y + 0.25}]
+mos MCXP nfet_01v8_lvt 1 0.15 12.0 $switch_y
+mos MCXN nfet_01v8_lvt 1 0.15 14.0 $switch_y
+
+# drains to SS
+sd MCXP right $ss_y
+sd MCXN left $ss_y
+hwire m2 $ss_y [expr {[strip MCXP right] - 0.16}] [expr {[dict get $m1_extent(slow) tap_left] + 0.3}] 0.3
+
+# sources to the top plates, on metal4
+foreach {name side plate_end} [list MCXP left [expr {$cxps_y + 5.0}] MCXN right [expr {$cxns_y - 5.0}]] {
+    set x [strip $name $side]
+    via1 $x $plate_y
+    via23 $x $plate_y
+    vwire m4 $x $plate_y $plate_end 0.6
+}
+
+# SLOW from the left edge to both gates
+set slow_y [expr {$switch_y - 1.3}]
+gate MCXP bottom $slow_y
+gate MCXN bottom $slow_y
+hwire m2 $slow_y 0.0 [expr {[field MCXN cx] + 0.16}] 0.4
+pin SLOW 13 m2 0.0 [expr {$slow_y - 0.2}] 1.0 [expr {$slow_y + 0.2}]
+
+# The unused upper gate contacts are widened to the minimum metal1 area.
+foreach name {MCXP MCXN} {
+    hwire m1 [gatey $name top] [expr {[field $name cx] - 0.2}] [expr {[field $name cx] + 0.2}] 0.23
+}
+
+# substrate tie left of MCXP, on the outer ring
+set switch_tie_x [expr {[field MCXP cx] - 1.6}]
+tap p $switch_tie_x [expr {$switch_y - 1.0}] [expr {$switch_tie_x + 0.6}] [expr {$switch_y + 1.0}]
+hwire m1 $switch_y 0.5 [expr {$switch_tie_x + 0.3}] 0.4
 
 # FAST SET: TAIL, MTR and MTF1..MTF6, W=20 L=2, one row with the gates on one bar
 set tail_units {S S S R S S S}
@@ -908,6 +940,8 @@ foreach net {DA DB DC} {
 }
 probe_label SS [dict get $column SS] [dict get $gap_track SS]
 probe_label TBS [dict get $riser_x TBS] $slow_bar_y
+probe_label cps [strip MCXP left] $plate_y
+probe_label cns [strip MCXN right] $plate_y
 foreach net {GA GB} {
     probe_label $net [dict get $column $net] [dict get $m2_gate_tracks(fast,lower) $net]
 }
