@@ -900,8 +900,8 @@ C {lab_pin.sym} 3540 -240 0 1 {name=l296 sig_type=std_logic lab=VSS}
 T {reference unit, Vds held at SS} 3550 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -540 0 0 {name=CXPS
 model=cap_mim_m3_1
-W=12
-L=12
+W=22
+L=22
 MF=1
 spiceprefix=X
 }
@@ -911,8 +911,8 @@ C {lab_pin.sym} 4700 -590 0 1 {name=l400 sig_type=std_logic lab=cps}
 C {lab_pin.sym} 4700 -490 0 1 {name=l401 sig_type=std_logic lab=VINP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -540 0 0 {name=CXNS
 model=cap_mim_m3_1
-W=12
-L=12
+W=22
+L=22
 MF=1
 spiceprefix=X
 }
@@ -920,9 +920,9 @@ N 5000 -570 5000 -590 {lab=cns}
 N 5000 -510 5000 -490 {lab=VINN}
 C {lab_pin.sym} 5000 -590 0 1 {name=l402 sig_type=std_logic lab=cns}
 C {lab_pin.sym} 5000 -490 0 1 {name=l403 sig_type=std_logic lab=VINN}
-T {0.3 pF each: the slow well's junction and the
-stack follow a common-mode step through them,
-against 0.12 to 0.5 pF tried on the extracted core} 4730 -620 0 0 0.2 0.2 {}
+T {1 pF each, as CXP and CXN: the slow well's
+junction and stack follow a common-mode step
+through them (0.3 pF left 564 ns at ff_hot)} 4730 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5400 -540 0 0 {name=MCXP
 W=1
 L=0.15
