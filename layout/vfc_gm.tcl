@@ -114,9 +114,9 @@ proc mos {name model w l cx cy} {
     dict set device $name [dict create cx $cx cy $cy w $w l $l gate $offset]
 }
 
-proc mim {name cx cy {size 22}} {
+proc mim {name cx cy} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 22 l 22
     select cell $name
     # Mirrored, so the bottom plate's metal4 contact lies on the far side from the core
     sideways
@@ -389,9 +389,11 @@ set iso_top [expr {$m1_upper_y + 5.65}]
 set iso_right [expr {$iso_left + $iso_width}]
 
 # slow set's isolated p-well above it, with M1 below M2 to M4
-# The gap between the two wells is the deep n-well spacing of 6.3 um with some margin.
-set slow_iso_left 18.8
-set slow_iso_bottom [expr {$iso_top + 2 * $ring_inside + 6.5}]
+# The well sits right of CXPS and CXNS, and high enough for the upper M1 row's SS track to
+# pass above CXPS to the switches. The gap between the two wells is therefore wider than
+# the deep n-well spacing of 6.3 um.
+set slow_iso_left 27.2
+set slow_iso_bottom [expr {$iso_top + 2 * $ring_inside + 8.2}]
 set slow_iso_width 42.38
 set slow_m2_x0 [expr {$slow_iso_left + 3.69}]
 set slow_m1_x0 [expr {$slow_m2_x0 + 3.5}]
@@ -423,13 +425,12 @@ set output_x [dict create IOUTN 43.0 IOUTP 53.5]
 # input columns, between the MIMs and the fast well
 set input_x [dict create VINP 26.5 VINN 28.2]
 
-# MIM column, left of the fast well, and the slow set's pair above it
+# MIM column, left of both wells, with the slow set's pair above the fast set's
 set mim_x 13.13
 set cxn_y 82.9
 set cxp_y 106.9
-set slow_mim_x 9.6
-set cxps_y 126.5
-set cxns_y 145.0   ;# capm.11 clearance to the switches' metal3 pads
+set cxps_y 130.9
+set cxns_y 156.2   ;# capm.11 clearance to the switches' metal3 pads
 
 # OUTER SUBSTRATE RING
 tapring p 0.2 0.2 [expr {$cell_width - 0.2}] [expr {$cell_height - 0.2}] 0.6
@@ -665,21 +666,20 @@ foreach y [list $cxn_y $cxp_y] {
     hwire m4 $y [expr {$mim_x + 8.0}] [expr {$s_x + 0.18}] 0.6
 }
 
-# SLOW SET: CXPS AND CXNS, 12 x 12
-mim CXPS $slow_mim_x $cxps_y 12
-mim CXNS $slow_mim_x $cxns_y 12
-set slow_plate_right [expr {$slow_mim_x + 6.93}]
+# SLOW SET: CXPS AND CXNS
+mim CXPS $mim_x $cxps_y
+mim CXNS $mim_x $cxns_y
 
 # CXNS reaches the VINN column just above the top of the VINP column.
-rect m3 [expr {$slow_plate_right - 0.1}] [expr {$cxps_y + 1.0}] [expr {$vinp_x + 0.2}] [expr {$cxps_y + 3.0}]
+rect m3 [expr {$plate_right - 0.1}] [expr {$cxps_y + 1.0}] [expr {$vinp_x + 0.2}] [expr {$cxps_y + 3.0}]
 set vinn_stub_y [expr {$vinp_high + 1.2}]
-hwire m3 $vinn_stub_y [expr {$slow_plate_right - 0.1}] [expr {$vinn_x + 0.2}] 1.0
+hwire m3 $vinn_stub_y [expr {$plate_right - 0.1}] [expr {$vinn_x + 0.2}] 1.0
 
 # SLOW SET: MCXP AND MCXN, W=1 L=0.15, IN THE SUBSTRATE BETWEEN CXPS AND CXNS
-# The pair sits on the line of the slow M1 block's lower SS track, which runs straight out
+# The pair sits on the line of the slow M1 block's upper SS track, which runs straight out
 # to the drains. The strips of an L=0.15 device are too close for two pads side by side, so
 # the drain vias sit below the middle of the strips and the source vias above it.
-set ss_y [dict get $m1_tracks(slow,lower) S]
+set ss_y [dict get $m1_tracks(slow,upper) S]
 set switch_y [expr {$ss_y + 0.25}]
 set plate_y [expr {$switch_y + 0.25}]
 mos MCXP nfet_01v8_lvt 1 0.15 12.0 $switch_y
