@@ -1,4 +1,3 @@
-
 .include benches/fixture/gm_load.inc
 
 * DIFFERENTIAL INPUT ABOUT 0.9 V

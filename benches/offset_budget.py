@@ -86,13 +86,14 @@ def offset(workdir, name, netlist):
     # The kit's corner files include all.spice by a relative path, which a netlist of that
     # name in the run folder would answer, so the group netlists carry a prefix.
     (workdir / f"group_{name}.spice").write_text(netlist)
-    title, body = (ROOT / "benches" / "gm_offset.sp").read_text().split("\n", 1)
+    title = (ROOT / "benches" / "gm_offset.sp").read_text().split("\n", 1)[0]
+    body = (ROOT / "benches" / "gm_offset_body.inc").read_text() + ".end\n"
 
     # A 2 mV step in place of 0.5 mV: the null is found by linear interpolation on a
     # near-straight line, and the twelve runs of a sample take a quarter of the time.
     body, count = re.subn(r"^\.dc vd -0\.04 0\.04 0\.0005$", ".dc vd -0.04 0.04 0.002", body, flags=re.MULTILINE)
     if count != 1:
-        raise RuntimeError("benches/gm_offset.sp has no sweep line to coarsen")
+        raise RuntimeError("benches/gm_offset_body.inc has no sweep line to coarsen")
     deck = workdir / f"offset_{name}.sp"
     deck.write_text("\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
                                f".include group_{name}.spice", body]))

@@ -5,7 +5,7 @@
 * BLOCKS
 xbias VDD VSS IREF VBN VBNC VBP VBPC EN RANGE SLOW FAST VBPCF VBPCS vfc_bias
 xgm VDD VSS VINP VINN IOUTP IOUTN VCM VBN VBNC VBP VBPCF VBPCS SLOW vfc_gm
-xrelax VDD VSS IOUTP IOUTN VCM VBN VBNC VBP VBPC Q QB EN VC1 VC2 SLOW FAST vfc_relax
+xrelax VDD VSS IOUTP IOUTN VCM VBN VBNC VBP VBPC Q QB EN VC1 VC2 FAST vfc_relax
 xcomp1 VDD VSS VC1 VREF VBN S vfc_comp
 xcomp2 VDD VSS VC2 VREF VBN R vfc_comp
 xlatch VDD VSS S R EN Q QB FOUT vfc_latch

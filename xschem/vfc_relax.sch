@@ -149,10 +149,11 @@ N 2020 -490 2020 -440 {lab=VC2}
 N 2020 -440 2120 -440 {lab=VC2}
 N 2120 -440 2220 -440 {lab=VC2}
 N 2220 -490 2220 -440 {lab=VC2}
-N 1520 -30 1520 0 {lab=VSS}
+N 1520 -30 1520 -10 {lab=b1}
 N 1820 -120 1850 -120 {lab=VSS}
-N 1960 -30 1960 0 {lab=VSS}
+N 1960 -30 1960 -10 {lab=b2}
 N 2260 -120 2290 -120 {lab=VSS}
+N 1520 -220 1520 -190 {lab=VC1}
 N 1520 -130 1520 -90 {lab=C1T}
 N 1520 -220 1680 -220 {lab=VC1}
 N 1680 -220 1820 -220 {lab=VC1}
@@ -160,6 +161,7 @@ N 1820 -220 1880 -220 {lab=VC1}
 N 1820 -220 1820 -150 {lab=VC1}
 N 1680 -440 1680 -220 {lab=VC1}
 N 1820 -90 1820 0 {lab=VSS}
+N 1960 -220 1960 -190 {lab=VC2}
 N 1960 -130 1960 -90 {lab=C2T}
 N 1960 -220 2120 -220 {lab=VC2}
 N 2120 -220 2260 -220 {lab=VC2}
@@ -392,8 +394,7 @@ C {ipin.sym} -200 -1080 0 0 {name=p11 lab=QB}
 C {ipin.sym} -200 -1040 0 0 {name=p12 lab=EN}
 C {opin.sym} 1880 -220 0 0 {name=p13 lab=VC1}
 C {opin.sym} 2320 -220 0 0 {name=p14 lab=VC2}
-C {ipin.sym} -200 -1000 0 0 {name=p15 lab=SLOW}
-C {ipin.sym} -200 -960 0 0 {name=p16 lab=FAST}
+C {ipin.sym} -200 -1000 0 0 {name=p15 lab=FAST}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 -920 0 0 {name=MDP
 W=60
 L=8
@@ -1161,8 +1162,8 @@ C {lab_pin.sym} 1500 -160 0 0 {name=l200 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1940 -160 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -90 0 1 {name=l202 sig_type=std_logic lab=C1T}
 C {lab_pin.sym} 1960 -90 0 1 {name=l203 sig_type=std_logic lab=C2T}
-C {lab_pin.sym} 1520 -190 0 1 {name=l298 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1960 -190 0 1 {name=l299 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 1520 -10 0 1 {name=l298 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1960 -10 0 1 {name=l299 sig_type=std_logic lab=b2}
 T {SLOW-RANGE DELAY COMPENSATION} 2600 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2600 -200 0 0 {name=RDS1
 W=0.69
@@ -1171,85 +1172,55 @@ model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
-N 2600 -230 2600 -250 {lab=r1}
-N 2600 -170 2600 -150 {lab=VC1}
-C {lab_pin.sym} 2600 -250 0 1 {name=l301 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 2600 -150 0 1 {name=l302 sig_type=std_logic lab=VC1}
+N 2600 -230 2600 -250 {lab=b1}
+N 2600 -170 2600 -150 {lab=VSS}
+C {lab_pin.sym} 2600 -250 0 1 {name=l301 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 2600 -150 0 1 {name=l302 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2580 -200 0 0 {name=l303 sig_type=std_logic lab=VSS}
-T {adds to RD1 in the slow range,
+T {under C1, adds to RD1 in the slow range,
 where the comparators are slower} 2630 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -260 0 0 {name=MRN1
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -200 0 0 {name=MRN1
 W=10
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-N 2920 -290 2920 -310 {lab=r1}
-N 2920 -230 2920 -210 {lab=VC1}
-N 2920 -260 2940 -260 {lab=VSS}
-C {lab_pin.sym} 2920 -310 0 1 {name=l304 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 2920 -210 0 1 {name=l305 sig_type=std_logic lab=VC1}
-C {lab_pin.sym} 2880 -260 0 0 {name=l306 sig_type=std_logic lab=FAST}
-C {lab_pin.sym} 2940 -260 0 1 {name=l307 sig_type=std_logic lab=VSS}
-T {shorts RDS in the fast range,
-its on-resistance counts in Rd} 2960 -285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -120 0 0 {name=MRP1
-W=10
-L=0.35
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 2920 -150 2920 -170 {lab=r1}
-N 2920 -90 2920 -70 {lab=VC1}
-N 2920 -120 2940 -120 {lab=VDD}
-C {lab_pin.sym} 2920 -170 0 1 {name=l308 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 2920 -70 0 1 {name=l309 sig_type=std_logic lab=VC1}
-C {lab_pin.sym} 2880 -120 0 0 {name=l310 sig_type=std_logic lab=SLOW}
-C {lab_pin.sym} 2940 -120 0 1 {name=l311 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po_0p69.sym} 3500 -200 0 0 {name=RDS2
+N 2920 -230 2920 -250 {lab=b1}
+N 2920 -170 2920 -150 {lab=VSS}
+N 2920 -200 2940 -200 {lab=VSS}
+C {lab_pin.sym} 2920 -250 0 1 {name=l304 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 2920 -150 0 1 {name=l305 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2880 -200 0 0 {name=l306 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 2940 -200 0 1 {name=l307 sig_type=std_logic lab=VSS}
+T {shorts RDS1 in the fast range, with its
+source at VSS so the gate sees all of VDD} 2950 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3300 -200 0 0 {name=RDS2
 W=0.69
 L=2.3
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
-N 3500 -230 3500 -250 {lab=r2}
-N 3500 -170 3500 -150 {lab=VC2}
-C {lab_pin.sym} 3500 -250 0 1 {name=l312 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 3500 -150 0 1 {name=l313 sig_type=std_logic lab=VC2}
-C {lab_pin.sym} 3480 -200 0 0 {name=l314 sig_type=std_logic lab=VSS}
-T {matched to RDS1} 3530 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -260 0 0 {name=MRN2
+N 3300 -230 3300 -250 {lab=b2}
+N 3300 -170 3300 -150 {lab=VSS}
+C {lab_pin.sym} 3300 -250 0 1 {name=l308 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 3300 -150 0 1 {name=l309 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3280 -200 0 0 {name=l310 sig_type=std_logic lab=VSS}
+T {matched to RDS1} 3330 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -200 0 0 {name=MRN2
 W=10
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-N 3820 -290 3820 -310 {lab=r2}
-N 3820 -230 3820 -210 {lab=VC2}
-N 3820 -260 3840 -260 {lab=VSS}
-C {lab_pin.sym} 3820 -310 0 1 {name=l315 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 3820 -210 0 1 {name=l316 sig_type=std_logic lab=VC2}
-C {lab_pin.sym} 3780 -260 0 0 {name=l317 sig_type=std_logic lab=FAST}
-C {lab_pin.sym} 3840 -260 0 1 {name=l318 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 -120 0 0 {name=MRP2
-W=10
-L=0.35
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 3820 -150 3820 -170 {lab=r2}
-N 3820 -90 3820 -70 {lab=VC2}
-N 3820 -120 3840 -120 {lab=VDD}
-C {lab_pin.sym} 3820 -170 0 1 {name=l319 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 3820 -70 0 1 {name=l320 sig_type=std_logic lab=VC2}
-C {lab_pin.sym} 3780 -120 0 0 {name=l321 sig_type=std_logic lab=SLOW}
-C {lab_pin.sym} 3840 -120 0 1 {name=l322 sig_type=std_logic lab=VDD}
+N 3620 -230 3620 -250 {lab=b2}
+N 3620 -170 3620 -150 {lab=VSS}
+N 3620 -200 3640 -200 {lab=VSS}
+C {lab_pin.sym} 3620 -250 0 1 {name=l311 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 3620 -150 0 1 {name=l312 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3580 -200 0 0 {name=l313 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 3640 -200 0 1 {name=l314 sig_type=std_logic lab=VSS}

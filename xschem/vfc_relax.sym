@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -250 100 -250 {}
-L 4 -100 290 100 290 {}
-L 4 -100 -250 -100 290 {}
-L 4 100 -250 100 290 {}
+L 4 -100 250 100 250 {}
+L 4 -100 -250 -100 250 {}
+L 4 100 -250 100 250 {}
 T {@symname} -40 -6 0 0 0.3 0.3 {}
 T {@name} 105 -270 0 0 0.2 0.2 {}
 B 5 -122.5 -222.5 -117.5 -217.5 {name=VDD dir=inout}
@@ -55,9 +55,6 @@ T {VC1} 95 -184 0 1 0.2 0.2 {}
 B 5 117.5 -142.5 122.5 -137.5 {name=VC2 dir=out}
 L 4 120 -140 100 -140 {}
 T {VC2} 95 -144 0 1 0.2 0.2 {}
-B 5 -122.5 217.5 -117.5 222.5 {name=SLOW dir=in}
+B 5 -122.5 217.5 -117.5 222.5 {name=FAST dir=in}
 L 4 -120 220 -100 220 {}
-T {SLOW} -95 216 0 0 0.2 0.2 {}
-B 5 -122.5 257.5 -117.5 262.5 {name=FAST dir=in}
-L 4 -120 260 -100 260 {}
-T {FAST} -95 256 0 0 0.2 0.2 {}
+T {FAST} -95 216 0 0 0.2 0.2 {}

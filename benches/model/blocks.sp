@@ -6,14 +6,15 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 1.8
 iref refsup iref 10u
 
-* fast range; EN is high throughout, so the range latch is steered by a nodeset
+* fast range; EN is high throughout, so a source holds the range latch's node as a write
+* while EN was low would leave it
 vrange range 0 0
-.nodeset v(xbias.rl)=0
+vlatch xbias.rl 0 0
 xbias vdd 0 iref vbn vbnc vbp vbpc vdd range slow fast vbpcf vbpcs vfc_bias
 xgm vdd 0 inp inn gp gn vcm vbn vbnc vbp vbpcf vbpcs slow vfc_gm
 vap gp ip 0
 van gn in 0
-xrelax vdd 0 ip in vcm vbn vbnc vbp vbpc q qb vdd vc1 vc2 slow fast vfc_relax
+xrelax vdd 0 ip in vcm vbn vbnc vbp vbpc q qb vdd vc1 vc2 fast vfc_relax
 
 vref vref_s 0 0.9
 rref vref_s vref 1k

@@ -6,12 +6,13 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 1.8
 iref refsup iref 10u
 
-* fast range; EN is high throughout, so the range latch is steered by a nodeset
+* fast range; EN is high throughout, so a source holds the range latch's node as a write
+* while EN was low would leave it
 vrange range 0 0
-.nodeset v(xbias.rl)=0
+vlatch xbias.rl 0 0
 xbias vdd 0 iref vbn vbnc vbp vbpc vdd range slow fast vbpcf vbpcs vfc_bias
 xgm vdd 0 inp inn ioutp ioutn vcm vbn vbnc vbp vbpcf vbpcs slow vfc_gm
-xrelax vdd 0 ioutp ioutn vcm vbn vbnc vbp vbpc q qb en vc1 vc2 slow fast vfc_relax
+xrelax vdd 0 ioutp ioutn vcm vbn vbnc vbp vbpc q qb en vc1 vc2 fast vfc_relax
 xcomp1 vdd 0 vc1 vref vbn s vfc_comp
 xcomp2 vdd 0 vc2 vref vbn r vfc_comp
 xlatch vdd 0 s r en q qb fout vfc_latch
