@@ -142,7 +142,7 @@ Findings of the plans for the corners, the drawn core, the model and the counter
 Findings of the third review: power-down, margins and the later milestones
 ---------------------------------------------------------------------------
 
-R3.1 to R3.5 came from runs of the first three milestones on a clean clone, outside CI. DR18 to DR25 came from reading the plans for power-down, the slow-sensor range and the drawn converter against the as-built netlists. DR19 to DR21, DR23 and DR24 belong to the slow-sensor range and its model and counter, which are not built yet.
+R3.1 to R3.5 came from runs of the first three milestones on a clean clone, outside CI. DR18 to DR25 came from reading the plans for power-down, the slow-sensor range and the drawn converter against the as-built netlists. DR19 to DR21 belong to the slow-sensor range in the circuit, which is built, and DR23 and DR24 to its model and counter, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -195,19 +195,19 @@ R3.1 to R3.5 came from runs of the first three milestones on a clean clone, outs
      - serious
      - A second NMOS set for the slow range.
      - gm_offset_slow.
-     - Not built (slow-sensor range).
+     - Met: the slow set has the fast set's gate area at a quarter of its W/L, and its offset sigma is 3.38 mV over the 30 CI samples at tt (extracted core).
    * - DR20
      - The drawn arrays cannot be quartered in common centroid.
      - serious
      - The slow set is its own small array.
      - LVS, gm_step in both ranges.
-     - Not built (slow-sensor range).
+     - Met: the slow set is its own common-centroid array in its own isolated p-well, and LVS of vfc_gm matches with both sets. On the extracted core gm_step reads 105 / 116 / 97 ns at tt / ss_cold / ff_hot (91 / 103 / 83 before the slow set was drawn, design notes, "Slow range") and gm_step_slow 268 / 298 / 251 ns against 560 (CI).
    * - DR21
      - Switching RANGE live crosses the second state's region.
      - serious
      - RANGE taken in only while EN is low.
      - range_switch, wake_slow_no_latch_p and _n.
-     - Not built (slow-sensor range).
+     - Met: RANGE toggled while converting at full scale moves the frequency by at most 0.039% before the next power-down, and after it the frequency lies in the new range's window within 0.59 of its wake limit (range_switch, every corner, both directions). The slow set's starved device keeps 32.6 mV or more after a wake at +-200 mV over 20 ss_cold samples (CI).
    * - DR22
      - An in-core error amplifier with 45 um2 input devices misses the mismatch row.
      - serious
@@ -301,7 +301,7 @@ R4.1 to R4.3 came from runs of milestone four on a clean clone, outside CI. DR26
      - moderate
      - RD1 sits between VC1 and the capacitor, so a second section can be added between RD1 and C1T with a switch across it (design notes, "Static linearity").
      - vfc_static with RANGE high.
-     - Not built (slow-sensor range). The 0.3 %FS figure holds for the fast range only.
+     - Met: RD switches. RDS1 and RDS2 sit under the capacitors and an NMOS shorts each to VSS in the fast range (design notes, "Slow range"). vfc_static_slow gives 0.219 / 0.231 / 0.195 %FS with a residual delay of -0.09 / +0.47 / +0.09 ns, and vfc_static 0.208 / 0.226 / 0.192 %FS (CI).
 
 Crossings
 ---------

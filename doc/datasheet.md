@@ -29,7 +29,10 @@ with Vd = VINP - VINN, C the capacitance at one capacitor node, Vth the comparat
 | IREF | input | Reference current, 10 uA into the pin |
 | VREF | input | Threshold of both comparators, 0.9 V |
 | EN | input | High runs the converter. Low powers it down: bias lines off, VCM, both capacitors and FOUT low |
+| RANGE | input | High selects the slow range at about a quarter of f0, K and the supply current. It is taken in only while EN is low |
 | FOUT | output | Rail-to-rail, about 50% duty, f0 + K Vd |
+
+This datasheet gives the fast range (RANGE low). The slow range's rows and their figures are in the README's results table, until its model parameters and the counter's longer window are added here.
 
 ## Operating conditions
 
@@ -50,39 +53,39 @@ Source: vfc_gm is its extracted layout (Magic, capacitance only), and vfc_bias, 
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Zero-input frequency f0 (MHz) | 1.5 to 2.5 | 1.968 | 1.740 | 2.217 | CI, bench vfc |
-| Sensitivity K (MHz/V) | 3.0 to 5.0 | 4.01 | 3.53 | 4.44 | CI, bench vfc |
-| Deviation of f from its endpoint line at five inputs (%FS) | at most 2 | 0.20 | 0.23 | 0.21 | CI, bench vfc |
-| Supply current, IREF excluded (uA) | at most 120 | 101.0 | | | CI, bench vfc |
-| Transconductor nonlinearity (%FS) | at most 0.3 | 0.216 | 0.209 | 0.197 | CI, bench gm_dc |
-| Transconductor offset, sigma of 30 samples (mV) | at most 5 | 3.34 | | | CI, bench gm_offset |
-| Settling to 1% after a full-scale differential and a 50 mV common-mode step (ns) | at most 140 | 91 | 103 | 83 | CI, bench gm_step |
-| Start-up from enable to the second FOUT edge, each of 20 samples (us) | at most 5 | | 1.41 to 1.54 | | CI, bench startup |
-| f0 after start-up, each of 20 samples (MHz) | 1.5 to 2.5 | | 1.63 to 1.83 | | CI, bench startup |
-| Model against transistors, worst at -200, 0 and +200 mV (%) | at most 3 | 0.47 | 0.61 | 0.39 | CI, bench model |
-| Transconductor nonlinearity, stretch (%FS) | at most 0.1 | 0.216 | 0.209 | 0.197 | CI, bench gm_dc; missed |
-| f0 supply drift, 50 mV either side of the corner's supply (%/V) | at most 2, stretch | 2.14 | 4.31 | 0.82 | CI, bench drift; missed at tt and ss_cold |
+| Zero-input frequency f0 (MHz) | 1.5 to 2.5 | 1.970 | 1.742 | 2.219 | CI, bench vfc |
+| Sensitivity K (MHz/V) | 3.0 to 5.0 | 4.02 | 3.54 | 4.45 | CI, bench vfc |
+| Deviation of f from its endpoint line at five inputs (%FS) | at most 2 | 0.22 | 0.21 | 0.22 | CI, bench vfc |
+| Supply current, IREF excluded (uA) | at most 120 | 100.8 | | | CI, bench vfc |
+| Transconductor nonlinearity (%FS) | at most 0.3 | 0.218 | 0.211 | 0.199 | CI, bench gm_dc |
+| Transconductor offset, sigma of 30 samples (mV) | at most 5 | 4.50 | | | CI, bench gm_offset |
+| Settling to 1% after a full-scale differential and a 50 mV common-mode step (ns) | at most 140 | 105 | 116 | 97 | CI, bench gm_step |
+| Start-up from enable to the second FOUT edge, each of 20 samples (us) | at most 5 | | 1.44 to 1.52 | | CI, bench startup |
+| f0 after start-up, each of 20 samples (MHz) | 1.5 to 2.5 | | 1.69 to 1.80 | | CI, bench startup |
+| Model against transistors, worst at -200, 0 and +200 mV (%) | at most 3 | 0.41 | 0.58 | 0.35 | CI, bench model |
+| Transconductor nonlinearity, stretch (%FS) | at most 0.1 | 0.218 | 0.211 | 0.199 | CI, bench gm_dc; missed |
+| f0 supply drift, 50 mV either side of the corner's supply (%/V) | at most 2, stretch | 2.13 | 4.34 | 0.78 | CI, bench drift; missed at tt and ss_cold |
 
 Project rows, also judged in CI:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Static linearity, deviation of f from its endpoint line at nine settled inputs (%FS) | at most 0.3 | 0.219 | 0.240 | 0.196 | CI, bench vfc_static |
-| Residual loop delay of a fit to the nine inputs (ns) | | +0.23 | +0.73 | -0.06 | CI, bench vfc_static |
-| Tail sink Vds - Vdsat over the input range (mV) | at least 50 | 135 | 92; 74 worst of 20 samples | 172 | CI, bench gm_dc |
-| Tail loop overshoot after a 10% replica step (%) | at most 10 | 0.2 | 1.0 | 1.6 | CI, bench gm_loop |
-| Tail loop phase margin (degrees) | at least 45 | 70 | 75 | 67 | CI, bench gm_loop_ac |
-| Starved input device's Vds after start-up at +200 / -200 mV (mV) | at least 5 | 41 | 33; 30 worst of 20 samples | 52 | CI, benches startup_p, startup_n |
-| Transconductor nonlinearity, each of 30 samples (%FS) | at most 0.3 | 0.206 to 0.506 | | | CI, bench gm_dc; open, 14 above |
-| Sensitivity drift over 1.6 to 1.95 V (%/V) | at most 2 | 20.1 | 22.0 | 18.0 | CI, bench k_drift; open |
+| Static linearity, deviation of f from its endpoint line at nine settled inputs (%FS) | at most 0.3 | 0.208 | 0.226 | 0.192 | CI, bench vfc_static |
+| Residual loop delay of a fit to the nine inputs (ns) | | -0.02 | +0.42 | -0.11 | CI, bench vfc_static |
+| Tail sink Vds - Vdsat over the input range (mV) | at least 50 | 136 | 93; 73 worst of 20 samples | 173 | CI, bench gm_dc |
+| Tail loop overshoot after a 10% replica step (%) | at most 10 | 0.4 | 1.2 | 0.4 | CI, bench gm_loop |
+| Tail loop phase margin (degrees) | at least 45 | 71 | 79 | 66 | CI, bench gm_loop_ac |
+| Starved input device's Vds after start-up at +200 / -200 mV (mV) | at least 5 | 42 | 33; 28.5 worst of 20 samples | 52 | CI, benches startup_p, startup_n |
+| Transconductor nonlinearity, each of 30 samples (%FS) | at most 0.3 | 0.199 to 0.448 | | | CI, bench gm_dc; open |
+| Sensitivity drift over 1.6 to 1.95 V (%/V) | at most 2 | 20.2 | 22.0 | 17.9 | CI, bench k_drift; open |
 
-Over 100 mismatch samples at tt (`signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100`) the offset sigma is 3.41 mV. The same core gave 4.35 mV over 100 samples before power-down, with other draws (design notes, "Offset budget"). Over 30 samples at tt the transconductor's nonlinearity runs from 0.206 to 0.506 %FS, above its 0.3 %FS project row, which stays open; the spread is a bow from the two halves of the core, and its analysis is in doc/design-notes.md. K moves 18 to 22 %/V with the supply, against the project row's 2 %/V, which stays open too. The host must correct for it, with K at the two ends of the supply range (k_drift, CI, the -200 and +200 mV levels at each supply):
+Over 100 mismatch samples at tt (`signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100`) the offset sigma is 3.41 mV. The same core gave 4.35 mV over 100 samples before power-down, with other draws (design notes, "Offset budget"). Over 30 samples at tt the transconductor's nonlinearity runs from 0.199 to 0.448 %FS, above its 0.3 %FS project row, which stays open; the spread is a bow from the two halves of the core, and its analysis is in doc/design-notes.md. K moves 18 to 22 %/V with the supply, against the project row's 2 %/V, which stays open too. The host must correct for it, with K at the two ends of the supply range (k_drift, CI, the -200 and +200 mV levels at each supply):
 
 | K (MHz/V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| at 1.6 V | 3.85 | 3.53 | 4.16 |
-| at 1.95 V | 4.13 | 3.81 | 4.43 |
-| coefficient (%/V) | 20.1 | 22.0 | 18.0 |
+| at 1.6 V | 3.86 | 3.54 | 4.18 |
+| at 1.95 V | 4.14 | 3.82 | 4.45 |
+| coefficient (%/V) | 20.2 | 22.0 | 17.9 |
 
 At the six crossings of the ranges (`signoff sim crossings/crossings.toml vfc vfc_static`, once) K runs from 3.33 to 4.77 MHz/V and f0 from 1.76 to 2.21 MHz. The static linearity misses 0.3 %FS at one of them, 0.329 at ss_cold_caplow, which is listed as open (doc/design_review.rst, "Crossings").
 
@@ -106,14 +109,14 @@ EN low powers the converter down. In vfc_bias, MSW opens between RF and VBN, so 
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Supply current with EN low, IREF excluded (uA) | at most 0.1 at tt, 1 at every corner | 0.027 | 0.016 | 0.716 | CI, bench standby |
+| Supply current with EN low, IREF excluded (uA) | at most 0.1 at tt, 1 at every corner | 0.028 | 0.016 | 0.761 | CI, bench standby |
 | IREF pin voltage with EN low (V) | | 0.756 | 0.783 | 0.724 | CI, bench standby |
-| Wake, EN rising to the second FOUT edge after 10 us of power-down (us) | at most 5 | 1.28 | 1.38 to 1.52 | 1.13 | CI, bench wake (20 samples at ss_cold); tt and ff_hot from `signoff sim ... wake --samples 0` |
-| f0 after the wake (MHz) | 1.5 to 2.5 | 1.976 | 1.64 to 1.84 | 2.229 | as above |
-| Starved input device's Vds after a wake at +200 / -200 mV (mV) | at least 5 | | 29.6 / 29.8 worst of 20 | | CI, benches wake_p and wake_n, 20 samples |
-| First period after a 1 us power-down in mid-period, against f0 (%) | at most 5 | 0.39 | 0.12 | 0.26 | CI, bench restart |
+| Wake, EN rising to the second FOUT edge after 10 us of power-down (us) | at most 5 | 1.29 | 1.42 to 1.49 | 1.14 | CI, bench wake (20 samples at ss_cold); tt and ff_hot from `signoff sim ... wake --samples 0` |
+| f0 after the wake (MHz) | 1.5 to 2.5 | 1.972 | 1.69 to 1.80 | 2.226 | as above |
+| Starved input device's Vds after a wake at +200 / -200 mV (mV) | at least 5 | | 29.7 / 28.5 worst of 20 | | CI, benches wake_p and wake_n, 20 samples |
+| First period after a 1 us power-down in mid-period, against f0 (%) | at most 5 | 1.07 | 0.32 | 0.54 | CI, bench restart |
 
-A reading of 1 ms with its wake takes VDD x Idd x (t_wake + 1 ms) from the supply, 182 nJ at tt (1.8 V, 101.0 uA, 1.28 us). Between readings the converter draws 0.027 uA at tt, 49 nJ per second at 1.8 V. The chip's 10 uA reference is not included in either figure.
+A reading of 1 ms with its wake takes VDD x Idd x (t_wake + 1 ms) from the supply, 182 nJ at tt (1.8 V, 100.8 uA, 1.29 us). Between readings the converter draws 0.028 uA at tt, 50 nJ per second at 1.8 V. The chip's 10 uA reference is not included in either figure.
 
 With VCM forced to 0 or to 1.6 V at the start of power-down (`signoff sim signoff/vfc.toml wake_vcm --corner ss_cold --at vcm_start=0,1.6`, once, outside CI), VCM is below 0.1 uV when EN rises, and the converter wakes in 1.447 and 1.437 us with f0 1.772 and 1.774 MHz.
 
@@ -127,28 +130,28 @@ The model bench (bench model, `python3 benches/model.py`) measures the parameter
 - I0 and the charge path's gain from the current into C1, with the node held at 0.45 V and C1 charging.
 - C from an ac run at VC1 with C1 idle, so it holds the comparator's gate, the switch junctions and the wire load.
 - Vth from a slow ramp at VC1, and td from a ramp at the zero-input slope to Q at half supply, with both comparators and the latch.
-- Rd as the drop across RD1 on a free ramp of C1 at zero input, divided by the zero-input charge current.
+- Rd as the drop across RD1 on a free ramp of C1 at zero input, divided by the zero-input charge current. The few tens of ohms of MRN1, which shorts the slow range's section under C1, are left out.
 
 It then runs the model in Icarus at the same inputs, and the converter bench vfc on transistors, whose -200, 0 and +200 mV levels are compared.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gm (uA/V) | 21.06 | 21.04 | 20.59 |
+| Gm (uA/V) | 21.07 | 21.05 | 20.59 |
 | Vos (mV) | 0.00 | 0.00 | 0.00 |
-| 2 Is (uA) | 9.96 | 9.89 | 10.03 |
+| 2 Is (uA) | 9.95 | 9.88 | 10.02 |
 | I0 (uA) | 10.20 | 10.20 | 10.19 |
 | Charge path gain | 0.985 | 0.980 | 0.988 |
-| C (pF) | 2.876 | 3.220 | 2.548 |
+| C (pF) | 2.876 | 3.219 | 2.548 |
 | Vth (V) | 0.902 | 0.910 | 0.902 |
-| td (ns) | 2.38 | 2.95 | 2.07 |
+| td (ns) | 2.40 | 2.94 | 2.07 |
 | Rd (kOhm) | 1.240 | 1.372 | 1.099 |
-| td - Rd C (ns) | -1.18 | -1.47 | -0.73 |
-| f at -200 / 0 / +200 mV, transistors (MHz) | 1.165 / 1.968 / 2.771 | 1.033 / 1.740 / 2.447 | 1.330 / 2.217 / 3.106 |
-| f at -200 / 0 / +200 mV, model (MHz) | 1.170 / 1.976 / 2.784 | 1.040 / 1.749 / 2.461 | 1.335 / 2.225 / 3.118 |
-| f at -600 / +600 mV, model (MHz) | 0.077 / 3.892 | 0.087 / 3.427 | 0.062 / 4.403 |
-| Worst error (%) | 0.47 | 0.61 | 0.39 |
+| td - Rd C (ns) | -1.16 | -1.47 | -0.73 |
+| f at -200 / 0 / +200 mV, transistors (MHz) | 1.165 / 1.970 / 2.775 | 1.033 / 1.742 / 2.450 | 1.330 / 2.219 / 3.110 |
+| f at -200 / 0 / +200 mV, model (MHz) | 1.170 / 1.976 / 2.784 | 1.039 / 1.749 / 2.462 | 1.335 / 2.225 / 3.118 |
+| f at -600 / +600 mV, model (MHz) | 0.078 / 3.890 | 0.088 / 3.427 | 0.063 / 4.401 |
+| Worst error (%) | 0.41 | 0.58 | 0.35 |
 
-The model's td is the comparator and latch alone, driven by a source at VC1, while the fit of vfc_static sees the whole loop, so td - Rd C comes out negative although the converter is compensated within a nanosecond. The model runs 0.4 to 0.6% fast at every level, most likely because C is measured with C1 idle and leaves out the charge switch's junctions. Vos is zero because the corners run without mismatch. At -600 mV the clamped current leaves I0 - GAIN 2 Is = 0.4 uA at tt, so the model slows to 77 kHz. The transistors were not run at +-600 mV.
+The model's td is the comparator and latch alone, driven by a source at VC1, while the fit of vfc_static sees the whole loop, so td - Rd C comes out negative although the converter is compensated within a nanosecond. The model runs 0.3 to 0.6% fast at every level, most likely because C is measured with C1 idle and leaves out the charge switch's junctions. Vos is zero because the corners run without mismatch. At -600 mV the clamped current leaves I0 - GAIN 2 Is = 0.4 uA at tt, so the model slows to 78 kHz. The transistors were not run at +-600 mV.
 
 ## Counter
 
@@ -191,13 +194,13 @@ The model also runs in Verilator (`--binary --timing`), with the same frequencie
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| vfc_gm, drawn core | 10,700 (102.0 x 104.7 um) | LVS figure of `signoff run signoff/vfc_gm.toml` |
-| vfc_relax, not drawn | 31,600 | estimate |
-| vfc_bias, not drawn | 3,200 | estimate |
-| vfc_comp (two), vfc_latch, not drawn | 130 | estimate |
-| Converter | about 45,700 | drawn core plus estimates |
+| vfc_gm, drawn core with both sets | 17,513 (102.0 x 171.7 um) | LVS figure of `signoff run signoff/vfc_gm.toml` |
+| vfc_relax, not drawn | 34,900 | estimate |
+| vfc_bias, not drawn | 3,700 | estimate |
+| vfc_comp (two), vfc_latch, not drawn | 150 | estimate |
+| Converter | about 56,200 | drawn core plus estimates |
 
-The estimate comes from `python3 scripts/area_estimate.py 10700`. It scales each undrawn block's gate and resistor area by the drawn core's ratio of area to gate area (4.0, which carries the isolated p-well, its rings and the hand-drawn wiring) and adds the capacitor plates. vfc_relax dominates, with C1 and C2 (2,828 um2), six W=60 L=8 PMOS mirror devices and the W=60 L=16 sense devices MSP and MSN. The earlier estimate of 39,500 um2 predates the enlarged sense. The estimate is above the converter's 0.025 mm2 budget (design review, DR16). It is likely high, because the undrawn blocks need no isolated well, but it stands until they are drawn.
+The estimate comes from `python3 scripts/area_estimate.py 17513`. It scales each undrawn block's gate and resistor area by the drawn core's ratio of area to gate area (4.45, which carries the two isolated p-wells, their rings and the hand-drawn wiring) and adds the capacitor plates. vfc_relax dominates, with C1 and C2 (2,828 um2), six W=60 L=8 PMOS mirror devices and the W=60 L=16 sense devices MSP and MSN. The earlier estimates of 39,500 and 45,700 um2 predate the enlarged sense and the slow set. The estimate is above the converter's 0.025 mm2 budget (design review, DR16). It is likely high, because the undrawn blocks need no isolated well, but it stands until they are drawn.
 
 ![Drawn vfc_gm core](vfc_gm_layout.png)
 

@@ -161,7 +161,7 @@ The converter is held to its transconductor's linearity by two measures: a compa
 - **Another comparator, not kept.** A second version mirrored its stage-2 sink from M1's current through a copy branch, with a pfet_01v8 mirror at L=0.15 and a 15 uA tail. Its threshold moved under 1 mV/V of supply, it read 2.14 / 2.95 / 1.63 ns on the model bench, and it cut the standby current at ff_hot from 0.72 to 0.23 uA. But its delay spread more across corners, and at ff_hot the level at +100 mV stood 0.74 %FS off the line. With the same RD it read 0.206 / 0.237 / 0.740 %FS on vfc_static, with +2.24 ns left at ff_hot and -9.3 ns at ff_hot_caphigh, so the first version was kept. The bump at +100 mV was not traced.
 - **Comparators tried on the way (model bench and scratch converter decks at tt).** A plain CMOS inverter as stage 2 gave 2.3 ns, but its trip point did not follow stage1's balance, and the threshold moved about 9 mV/V of supply and spread from 0.876 to 0.904 V across corners. Long tail and sink devices (W=8 L=2) let the starved tail recover every cycle and kicked VBN by 15.8 mV peak to peak, and the start-up bench's VBP settling never finished in 11 of 20 samples; L=0.5 at the same ratios brought the kick to 1.8 mV. A stage 1 with cross-coupled loads (hysteresis) took 10.8 ns, a resistor between stage1 and the mirror left too little gain (6.6 ns), and feedback from OUT to stage2 slowed OUT by loading it. The kept comparator has one known weakness: at ss_cold stage1 crosses the trip at only 0.75 to 0.85 V, near the threshold of the switch M10 above the sink, so its threshold moves about 23 mV/V between 1.6 and 1.7 V.
 - **Noise of Rd.** A .noise run of one res_high_po W=0.69 L=4.3 alone at tt (a scratch deck) gave 6.50 nV/sqrt(Hz), against 6.51 from 4kTR at its 2.56 kOhm, so the kit's poly resistor makes its thermal noise in ngspice. No .noise run of the converter was made.
-- **The slow range.** At a quarter of the current the comparator's delay grows about four times, while RD C does not. RD1 is placed so that a second res_high_po section of about three times its value can go between RD1 and C1T, with an NMOS switch across it that is closed in the fast range. The switch's on-resistance then adds to RD1 in the fast range, so RD1 is shortened by that much. Keeping the comparators at full bias in the slow range would keep one RD, but the slow range's supply-current row leaves little room for it.
+- **The slow range.** At a quarter of the current the comparator's delay grows about four times, while RD C does not. The slow range therefore adds a series section to RD1, described under "Slow range".
 
 | Bench, tt | Figure | dwell 1 | dwell 2 |
 |---|---|---|---|
@@ -174,6 +174,21 @@ The converter is held to its transconductor's linearity by two measures: a compa
 | k_drift | K at 1.6 / 1.95 V (MHz/V) | 3.8519 / 4.1333 | 3.8511 / 4.1334 |
 
 The largest difference in a frequency is 0.025%, at +200 mV (`signoff sim signoff/vfc.toml vfc drift --corner tt --at dwell=1,2`, `signoff sim signoff/vfc.toml vfc_static --corner tt --at dwell=2` against CI). k_drift has no dwell parameter, so a copy of its CI deck with every time doubled was run once (a scratch deck, not committed).
+
+## Slow range
+
+RANGE high selects a range at about a quarter of the current. vfc_bias takes RANGE through a latch that is transparent while EN is low and holds while EN is high (MLIN and MLIP in, the inverters that make FAST and SLOW, the feedback gate MLFN and MLFP), so a change while converting waits for the next wake. With SLOW high, MSR joins three copies of the IREF diode (MNRS1 to MNRS3) to MNR, and every line derived from VBN follows, including VBP, VBNC, VBPC, I0, the tail and the comparators' bias. VBPC is passed to VBPCF in the fast range and to VBPCS in the slow range by a transmission gate, and the other line is pulled to VDD, which turns its cascodes off. vfc_gm steers the shared 2Is, Ib and tail-reference sources into the fast set or the slow set with those cascodes. The slow set has the fast set's gate area at a quarter of its W/L, so Vovb and Vds1 stay as in the fast range (gm_dc_slow at tt on the schematic: Vds1 40 mV, S at 0.22 V, Gm 5.6 uA/V).
+
+We keep the comparators on the quarter bias and switch RD instead (DR31). At full bias the two comparators would add about 5 uA to the slow range's 26.5 uA at tt, past the 30 uA row, while RD only needs a second section. RDS1 and RDS2 (res_high_po W=0.69 L=2.3) sit between the bottom plate of C1 or C2 and VSS, in series with RD1 and RD2, and MRN1 and MRN2 (nfet_01v8 W=10 L=0.15, gate on FAST) short them in the fast range. With its source at VSS the switch sees all of VDD on its gate, so its few tens of ohms barely move with corner or signal.
+
+- **Slow f0 4.8% under a quarter of the fast f0 (vfc_slow, schematic).** With exact copies of MNR (W=4) the slow range read 0.463 / 0.414 / 0.519 MHz at tt / ss_cold / ff_hot, where a quarter of the fast range's 1.945 MHz at tt (vfc, schematic) is 0.486 MHz. The copies are now W=3.75, so the unit current is IREF / 3.81, and the slow range reads 0.491 / 0.440 / 0.549 MHz with K at 1.055 / 0.947 / 1.153 MHz/V and 26.5 uA at tt.
+- **Slow range over-compensated (vfc_static_slow, schematic).** The first RDS (L=3.1) left a residual delay of -0.94 / -0.53 / -0.74 ns and 0.243 / 0.245 / 0.213 %FS. With L=2.3 and the wider reference it is -0.09 / +0.50 / -0.06 ns and 0.217 / 0.232 / 0.190 %FS.
+- **Fast static linearity 0.305 %FS at ss_cold with the first switch (vfc_static, extracted core).** The first slow section sat between VC1 and RD1, with a transmission gate across it (lvt, W=10, the PMOS at L=0.35 because pfet_01v8_lvt has no bin at L=0.15). With its channel near 1 V, its gate drive at 1.6 V was small, and the residual delay at ss_cold went from +0.73 to -1.94 ns, about 830 Ohm of extra RD (0.225 / 0.305 / 0.193 %FS at tt / ss_cold / ff_hot). The section now sits under the capacitor with an NMOS short to VSS, which gives 0.226 %FS and +0.42 ns at ss_cold.
+- **Transconductor benches in the wrong range or in none (gm_dc_slow, gm_offset, gm_loop_ac).** The load fixture and the model's block decks hold EN high, so the range latch is never written and its DC solutions include both ranges and the metastable middle. A .nodeset on its node was dropped once gmin stepping started, and gm_dc_slow measured the fast set (21 uA/V). An .ic held transients but not DC and AC runs: in 3 of the 30 gm_offset samples at tt the latch sat at 0.85 V, every current fell to nanoamps and no null was found, and gm_loop_ac found no crossover at ff_hot. These decks now hold the latch node with a source at the range they name, as a write while EN was low would leave it, and gm_offset and gm_offset_slow print the latched SLOW line (range_v).
+- **No seventh edge after the wake at -200 mV (wake_slow_n, ss_cold).** The slow range runs at 0.233 MHz there, so the slow wake decks at full scale now run 40 us past the wake.
+- **Slow common-mode settling 588 ns (gm_step_slow, ss_cold, extracted core).** The first slow set had no capacitors from its inputs to SS, and the slow well's junction and stack follow a common-mode step through quarter currents (349 ns on the schematic). Ideal capacitors added to the extracted netlist gave 534, 437, 315 and 113 ns for 0.12, 0.25, 0.35 and 0.5 pF, but they also loaded the fast range's inputs, whose differential settling rose by 16 ns at 0.35 pF. CXPS and CXNS therefore reach SS through small lvt switches (MCXP, MCXN) that only SLOW closes, so in the fast range their top plates float and the inputs do not see them. Drawn as 12 um squares (about 0.3 pF) they still left 490 / 335 / 564 ns at tt / ss_cold / ff_hot, where the tail loop slowly removes the step's disturbance of IP + IN. At ff_hot, ideal capacitors added to the extracted netlist gave 428, 312 and 82 ns for 0.3, 0.45 and 0.7 pF more, so CXPS and CXNS are now 22 um squares (1 pF), as CXP and CXN are, and the common-mode step settles in 85 ns there.
+- **Fast settling 118 ns with the slow set drawn (gm_step, tt, extracted core).** The first drawing of the slow set slowed the fast set from 91 to 118.25 ns. Deleting groups of extracted capacitors from its netlist showed that IOUTP and IOUTN caused most of it: their metal3 columns ran side by side through both wells, with 57.7 and 56.9 fF each and 16.1 fF between them. They now rise on separate metal4 columns from short landings (29.1 and 27.8 fF, 0.8 fF between them), which gave 104.75 ns before CXPS and CXNS were drawn and 117.75 ns with them unswitched, and 105.25 ns with the switches and 1 pF capacitors. The rest of the 14 ns against the core without a slow set is wiring that stays: the slow set's own drain strips on IOUTP and IOUTN (about 5 fF each) and the longer input columns. On the second drawing, deleting every extracted capacitor together with CXPS and CXNS gave 91.75 ns.
+- **Planted slow-set fault crashed (vfc_gm faults).** With a wiring slip in the layout LVS names no nets, so gm_dc_slow's probes of S, TB and the slow set's nodes found nothing and the operating point failed, which is no catch. Both sets' probed nets now carry plain labels in layout/vfc_gm.tcl. The fault is MPBCS's drain on GC in place of GCS, which leaves M5S without current, and gm_nonlinearity_slow reads 3.37 to 4.80 %FS with it.
 
 ## Relaxation core
 
