@@ -425,6 +425,126 @@ The converter benches were run again at the six crossings on the present convert
 
 The miss is listed in signoff/pending (crossing_function_static). At ss_cold_caplow the slow transistors lengthen the comparator's delay while the low resistors and capacitors shorten RD C, which leaves 1.92 ns. A first run with 2 ns time steps also read 0.312 %FS at ff_cold_caplow, which the 1 ns steps of the present benches do not repeat (design notes, "Simulation").
 
+The whole crossings configuration was run again with the slow range built (``make crossings``, that is ``signoff run crossings/crossings.toml``, once), vfc_gm extracted with both sets and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_caphigh
+     - ss_cold_caplow
+     - ff_cold_caplow
+     - ff_cold_caplow_lowsupply
+     - ff_hot_caphigh
+     - ff_hot_lowsupply
+   * - Transconductor nonlinearity (%FS, at most 0.3)
+     - 0.170
+     - 0.210
+     - 0.252
+     - 0.197
+     - 0.200
+     - 0.154
+   * - Settling, gm_step (ns, at most 140)
+     - 114
+     - 107
+     - 98
+     - 103
+     - 108
+     - 101
+   * - Tail loop phase margin (degrees, at least 45)
+     - 76
+     - 76
+     - 67
+     - 67
+     - 69
+     - 66
+   * - Start-up (us, at most 5)
+     - 1.43
+     - 1.31
+     - 1.22
+     - 1.22
+     - 1.34
+     - 1.17
+   * - f0 (MHz, 1.5 to 2.5)
+     - 1.765
+     - 2.185
+     - 2.196
+     - 2.183
+     - 1.768
+     - 2.209
+   * - Sensitivity (MHz/V, 3.0 to 5.0)
+     - 3.34
+     - 4.42
+     - 4.78
+     - 4.44
+     - 3.57
+     - 4.18
+   * - Function, five levels (%FS, at most 2)
+     - 0.15
+     - 0.30
+     - 0.24
+     - 0.22
+     - 0.29
+     - 0.15
+   * - Static linearity, nine levels (%FS, at most 0.3)
+     - 0.172
+     - 0.314 (missed)
+     - 0.244
+     - 0.235
+     - 0.281
+     - 0.175
+   * - Residual delay of the fit (ns)
+     - +0.12
+     - +1.68
+     - +0.07
+     - +0.66
+     - -1.82
+     - +0.48
+   * - Slow set's nonlinearity, gm_dc_slow (%FS, at most 0.3)
+     - 0.208
+     - 0.256
+     - 0.278
+     - 0.234
+     - 0.228
+     - 0.190
+   * - Slow f0, vfc_slow (MHz, 0.375 to 0.625)
+     - 0.451
+     - 0.557
+     - 0.546
+     - 0.543
+     - 0.440
+     - 0.551
+   * - Slow sensitivity, vfc_slow (MHz/V, 0.75 to 1.25)
+     - 0.900
+     - 1.194
+     - 1.2502 (missed)
+     - 1.189
+     - 0.930
+     - 1.119
+   * - Slow function, five levels (%FS, at most 2)
+     - 0.18
+     - 0.28
+     - 0.26
+     - 0.23
+     - 0.26
+     - 0.17
+   * - Slow static linearity, nine levels (%FS, at most 0.3)
+     - 0.181
+     - 0.287
+     - 0.254
+     - 0.227
+     - 0.238
+     - 0.169
+   * - Slow residual delay of the fit (ns)
+     - +0.45
+     - +3.42
+     - +0.25
+     - +1.37
+     - -3.60
+     - +0.85
+
+Two figures miss. The fast range's static linearity at ss_cold_caplow improved from 0.329 to 0.314 %FS and stays in signoff/pending (crossing_function_static). The slow range's sensitivity at ff_cold_caplow reads 1.2502 MHz/V against 1.25, because the slow reference was widened by 5% to centre f0 (design notes, "Slow range"). Units of W=3.8 in place of 3.75 would take about 1% off and leave f0 at the locked corners near 0.49 / 0.44 / 0.55 MHz; that change was not made or run, and the miss is listed in signoff/pending (crossing_sensitivity_slow). In the slow range the residual delay at the crossings spreads about twice as far as in the fast range, since the comparators' share of the loop delay is four times larger, but the static linearity holds 0.3 %FS at every crossing.
+
 Findings of simulation
 ----------------------
 
@@ -536,3 +656,36 @@ Present converter (power-down, cascoded VBP branch, enlarged tail-loop sense):
      - 0.080
 
 The offset fell from 4.35 to 3.41 mV over 100 samples with no change to vfc_gm. The devices added to vfc_bias come ahead of the core in the testbench, so every sample drew new values for it, and the sigma of this circuit moves with the draw by more than its nominal 7% (design notes, "Offset budget").
+
+Slow range, run with ``make mismatch``'s two new commands on the present converter (vfc_gm extracted with both sets, the other blocks from their schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Figure
+     - Worst
+     - Range
+     - Sigma
+   * - ``signoff sim signoff/vfc.toml gm_offset_slow --corner tt --samples 100``
+     - Slow set's input offset (mV), sigma at most 5
+     - -11.14
+     - -11.14 to 10.77
+     - 4.19
+   * - ``signoff sim signoff/vfc.toml gm_dc_slow --corner tt --samples 30``
+     - Slow set's nonlinearity (%FS)
+     - 0.726
+     - 0.210 to 0.726
+     - 0.117
+   * - same run
+     - IP + IN at zero input (uA)
+     - 2.46
+     - 2.46 to 2.78
+     - 0.069
+   * - same run
+     - DA - DC at zero input (mV)
+     - 5.54
+     - 1.37 to 5.54
+     - 1.09
+
+The slow set's offset is 3.38 mV over the 30 CI samples and 4.19 mV over 100, against 5 mV and the plan's 4.6 mV (DR19). Its nonlinearity per sample spreads like the fast set's (gm_nonlinearity_mismatch, R3.4), from the same bow of the M2/M3 split, a little wider because IP + IN spreads by 2.7% against 2.4%. No row holds the slow set's nonlinearity per sample, and its nominal rows are met at every corner and crossing. In the present CI run the fast set's offset reads 4.50 mV over 30 samples (3.34 before), with every device of vfc_bias and the slow set drawing values ahead of it; the 100-sample run of gm_offset was not repeated.

@@ -66,9 +66,9 @@ Stretch rows: the transconductor nonlinearity misses 0.1 %FS (0.218 worst). The 
 
 Power-down draws 0.028 uA at tt (CI, bench standby), and a 1 ms reading with its wake takes about 182 nJ from the supply at tt, from the CI supply current and the wake time of `signoff sim signoff/vfc.toml wake --corner tt --samples 0` (1.29 us, extracted core, schematic rest, doc/datasheet.md). Two project rows stay open (doc/design-notes.md). The nonlinearity of each of 30 tt samples carries its three attempts as out_of_reach: its spread is a bow from the M2/M3 split, and shrinking it costs the offset or the settling row. K's drift with supply (20.2 / 22.0 / 17.9 %/V) is not shown out of reach: output cascodes with a lower sense ratio came to 1.82 / 2.92 / 0.07 %/V on the schematic, and need a redrawn core.
 
-The offset is 3.34 mV over the 30 CI samples and 3.41 mV over 100 (`signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100`). The core did not change for it. The devices added to vfc_bias come ahead of vfc_gm in the testbench, so every sample drew new values, and the same core gave 4.35 mV over 100 samples before. The offset budget by device group is in doc/design-notes.md.
+The offset is 4.50 mV over the 30 CI samples, where it was 3.34 mV before the slow range; the core's fast set did not change, but the devices added to vfc_bias and the slow set draw their values ahead of it in each sample, and 100 samples gave 3.41 mV on the previous draw (`signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100`, not repeated). The slow set's offset is 3.38 mV over 30 CI samples and 4.19 mV over 100 (`make mismatch`). The offset budget by device group is in doc/design-notes.md.
 
-Outside CI, `make crossings` runs gm_dc, gm_step, gm_loop_ac, startup, vfc and vfc_static at six crossings of the ranges, and `make mismatch` runs 100 samples of startup and gm_offset, and 30 of gm_dc and of the offset budget. Their figures are in doc/design_review.rst. vfc and vfc_static were run again at the crossings on the present converter (`signoff sim crossings/crossings.toml vfc vfc_static`): K runs from 3.33 to 4.77 MHz/V and f0 from 1.76 to 2.21 MHz, and the static linearity misses 0.3 %FS at one crossing, 0.329 at ss_cold_caplow, which stands in signoff/pending. The core's benches were last run at the crossings before power-down, when every one met the specification's limits.
+Outside CI, `make crossings` runs gm_dc, gm_step, gm_loop_ac, startup, vfc, vfc_static, vfc_slow, vfc_static_slow and gm_dc_slow at six crossings of the ranges, and `make mismatch` runs 100 samples of startup, gm_offset and gm_offset_slow, and 30 of gm_dc, gm_dc_slow and the offset budget. Their figures are in doc/design_review.rst. At the crossings on the present converter (`signoff run crossings/crossings.toml`, once) K runs from 3.34 to 4.78 MHz/V and f0 from 1.77 to 2.21 MHz, and in the slow range K from 0.90 to 1.2502 MHz/V and f0 from 0.440 to 0.557 MHz. Two figures miss by a little and stand in signoff/pending: the fast range's static linearity at ss_cold_caplow (0.314 %FS against 0.3) and the slow range's sensitivity at ff_cold_caplow (1.2502 MHz/V against 1.25).
 
 Five planted faults are [[fault]] entries of signoff/vfc.toml and signoff/vfc_gm.toml, and each is caught: tests/faults/sense_one_side.patch (common-mode sense on one side, nonlinearity row), tests/faults/i0_sink_width.patch (the I0 sink drawn W=3.4 for 4.3, which moves the model's I0, f0 row at ss_cold), tests/faults/no_deep_nwell.patch (the core drawn without its deep n-well, LVS), tests/faults/slow_cascode_to_fast.patch (the slow set's Ib cascode MPBCS drawn onto the fast set's GC, slow nonlinearity row at 4.8 %FS) and tests/faults/counter_one_sync_stage.patch (the edge detector reading the first synchroniser stage, an exact case of the counter testbench).
 

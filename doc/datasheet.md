@@ -79,7 +79,7 @@ Project rows, also judged in CI:
 | Transconductor nonlinearity, each of 30 samples (%FS) | at most 0.3 | 0.199 to 0.448 | | | CI, bench gm_dc; open |
 | Sensitivity drift over 1.6 to 1.95 V (%/V) | at most 2 | 20.2 | 22.0 | 17.9 | CI, bench k_drift; open |
 
-Over 100 mismatch samples at tt (`signoff sim signoff/vfc.toml gm_offset --corner tt --samples 100`) the offset sigma is 3.41 mV. The same core gave 4.35 mV over 100 samples before power-down, with other draws (design notes, "Offset budget"). Over 30 samples at tt the transconductor's nonlinearity runs from 0.199 to 0.448 %FS, above its 0.3 %FS project row, which stays open; the spread is a bow from the two halves of the core, and its analysis is in doc/design-notes.md. K moves 18 to 22 %/V with the supply, against the project row's 2 %/V, which stays open too. The host must correct for it, with K at the two ends of the supply range (k_drift, CI, the -200 and +200 mV levels at each supply):
+The offset sigma is 4.50 mV over the 30 CI samples. Before the slow range was added the same fast set gave 3.34 mV over 30 and 3.41 mV over 100 samples, and 4.35 mV over 100 before power-down, with other draws of the same device models (design notes, "Offset budget"); the 100-sample run was not repeated on the present converter. Over 30 samples at tt the transconductor's nonlinearity runs from 0.199 to 0.448 %FS, above its 0.3 %FS project row, which stays open; the spread is a bow from the two halves of the core, and its analysis is in doc/design-notes.md. K moves 18 to 22 %/V with the supply, against the project row's 2 %/V, which stays open too. The host must correct for it, with K at the two ends of the supply range (k_drift, CI, the -200 and +200 mV levels at each supply):
 
 | K (MHz/V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -87,7 +87,7 @@ Over 100 mismatch samples at tt (`signoff sim signoff/vfc.toml gm_offset --corne
 | at 1.95 V | 4.14 | 3.82 | 4.45 |
 | coefficient (%/V) | 20.2 | 22.0 | 17.9 |
 
-At the six crossings of the ranges (`signoff sim crossings/crossings.toml vfc vfc_static`, once) K runs from 3.33 to 4.77 MHz/V and f0 from 1.76 to 2.21 MHz. The static linearity misses 0.3 %FS at one of them, 0.329 at ss_cold_caplow, which is listed as open (doc/design_review.rst, "Crossings").
+At the six crossings of the ranges (`signoff run crossings/crossings.toml`, once) K runs from 3.34 to 4.78 MHz/V and f0 from 1.77 to 2.21 MHz. The static linearity misses 0.3 %FS at one of them, 0.314 at ss_cold_caplow, which is listed as open (doc/design_review.rst, "Crossings").
 
 Every converter level is read once the converter has settled: the zero level 5 us after EN, which also starts the bias, and every later level 1.5 us after its step. With twice the dwell the frequencies agree within 0.025% (doc/design-notes.md, "Static linearity").
 
