@@ -189,6 +189,8 @@ We keep the comparators on the quarter bias and switch RD instead (DR31). At ful
 - **Slow common-mode settling 588 ns (gm_step_slow, ss_cold, extracted core).** The first slow set had no capacitors from its inputs to SS, and the slow well's junction and stack follow a common-mode step through quarter currents (349 ns on the schematic). Ideal capacitors added to the extracted netlist gave 534, 437, 315 and 113 ns for 0.12, 0.25, 0.35 and 0.5 pF, but they also loaded the fast range's inputs, whose differential settling rose by 16 ns at 0.35 pF. CXPS and CXNS therefore reach SS through small lvt switches (MCXP, MCXN) that only SLOW closes, so in the fast range their top plates float and the inputs do not see them. Drawn as 12 um squares (about 0.3 pF) they still left 490 / 335 / 564 ns at tt / ss_cold / ff_hot, where the tail loop slowly removes the step's disturbance of IP + IN. At ff_hot, ideal capacitors added to the extracted netlist gave 428, 312 and 82 ns for 0.3, 0.45 and 0.7 pF more, so CXPS and CXNS are now 22 um squares (1 pF), as CXP and CXN are, and the common-mode step settles in 85 ns there.
 - **Fast settling 118 ns with the slow set drawn (gm_step, tt, extracted core).** The first drawing of the slow set slowed the fast set from 91 to 118.25 ns. Deleting groups of extracted capacitors from its netlist showed that IOUTP and IOUTN caused most of it: their metal3 columns ran side by side through both wells, with 57.7 and 56.9 fF each and 16.1 fF between them. They now rise on separate metal4 columns from short landings (29.1 and 27.8 fF, 0.8 fF between them), which gave 104.75 ns before CXPS and CXNS were drawn and 117.75 ns with them unswitched, and 105.25 ns with the switches and 1 pF capacitors. The rest of the 14 ns against the core without a slow set is wiring that stays: the slow set's own drain strips on IOUTP and IOUTN (about 5 fF each) and the longer input columns. On the second drawing, deleting every extracted capacitor together with CXPS and CXNS gave 91.75 ns.
 - **Planted slow-set fault crashed (vfc_gm faults).** With a wiring slip in the layout LVS names no nets, so gm_dc_slow's probes of S, TB and the slow set's nodes found nothing and the operating point failed, which is no catch. Both sets' probed nets now carry plain labels in layout/vfc_gm.tcl. The fault is MPBCS's drain on GC in place of GCS, which leaves M5S without current, and gm_nonlinearity_slow reads 3.37 to 4.80 %FS with it.
+- **Slow sensitivity 1.2502 MHz/V at ff_cold_caplow (make crossings, once).** The narrower reference units (W=3.75) that centre the slow f0 raise every slow current by 5%, and with it K, which leaves no room at the crossing where K is highest (4.78 MHz/V in the fast range). Units of W=3.8 would take about 1% off. That change was not made or run, and the miss stands in signoff/pending.
+- **Slow settling read with twice the time (gm_step_slow, tt).** With pace = 4 in place of 2 (`signoff sim signoff/vfc.toml gm_step_slow --corner tt --samples 0 --at pace=4`) the settling reads 285.5 ns against 268.2 ns in CI. Doubling the pace also doubles the time step and reads the final value later, so the 1% crossing of the tail loop's slow remainder moves. Both are within 560 ns.
 
 ## Relaxation core
 
