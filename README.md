@@ -1,6 +1,6 @@
 # VFC: voltage-to-frequency converter hard IP on SKY130
 
-The converter turns a differential sensor voltage (+-200 mV at 0.9 V common mode) into a pulse rate of about 2 MHz with 4 MHz/V, from 1.6 to 1.95 V and 0 to 70 C, with no trim. A triode-region transconductor with Vgs compensation converts the input into a current, a two-capacitor relaxation core integrates it against a reference threshold, and an SR latch alternates the capacitors. A resistor in series with each capacitor cancels the comparator and latch delay, so the converter stays about as linear as its transconductor. The transconductor core vfc_gm is drawn in Magic and simulated from its extracted layout; the other blocks are simulated from their schematics. EN low powers the converter down to below 1 uA between readings. RANGE high selects a slow range for slow sensors, at about 0.5 MHz, 1 MHz/V and 26 uA. A real-number SystemVerilog model of the converter serves chip simulation, and a gated counter turns FOUT into a 12-bit code over 1 ms. doc/datasheet.md lists every figure with its source.
+The converter turns a differential sensor voltage (+-200 mV at 0.9 V common mode) into a pulse rate of about 2 MHz with 4 MHz/V, from 1.6 to 1.95 V and 0 to 70 C, with no trim. A triode-region transconductor with Vgs compensation converts the input into a current, a two-capacitor relaxation core integrates it against a reference threshold, and an SR latch alternates the capacitors. A resistor in series with each capacitor cancels the comparator and latch delay, so the converter stays about as linear as its transconductor. The transconductor core vfc_gm is drawn in Magic and simulated from its extracted layout; the other blocks are simulated from their schematics. EN low powers the converter down to below 1 uA between readings. RANGE high selects a slow range for slow sensors, at about 0.5 MHz, 1 MHz/V and 26 uA. A real-number SystemVerilog model of the converter's fast range serves chip simulation, and a gated counter turns FOUT into a 12-bit code over 1 ms. doc/datasheet.md lists every figure with its source.
 
 ```
 VINP,VINN --> vfc_gm --IOUTP,IOUTN--> vfc_relax --VC1--> vfc_comp(1) --S--> vfc_latch --> FOUT
@@ -115,7 +115,7 @@ The project needs `signoff`, the sign-off command installed on this machine. It 
 | IREF | input | Reference current, 10 uA into the pin |
 | VREF | input | Threshold of both comparators, 0.9 V |
 | EN | input | High runs the converter; low powers it down with the bias lines off, VCM and both capacitors at VSS and FOUT low |
-| RANGE | input | High selects the slow range at about a quarter of f0, K and the current; taken in only while EN is low |
+| RANGE | input | High selects the slow range at about a quarter of f0, K and the current; taken in only while EN is low. With EN high while VDD rises, the converter starts in the slow range whatever RANGE is, and fails the zero-input frequency and sensitivity rows until EN is next low |
 | FOUT | output | Rail-to-rail, f0 + K Vd |
 
 ## Design

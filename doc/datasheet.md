@@ -29,7 +29,7 @@ with Vd = VINP - VINN, C the capacitance at one capacitor node, Vth the comparat
 | IREF | input | Reference current, 10 uA into the pin |
 | VREF | input | Threshold of both comparators, 0.9 V |
 | EN | input | High runs the converter. Low powers it down: bias lines off, VCM, both capacitors and FOUT low |
-| RANGE | input | High selects the slow range at about a quarter of f0, K and the supply current. It is taken in only while EN is low |
+| RANGE | input | High selects the slow range at about a quarter of f0, K and the supply current. It is taken in only while EN is low. With EN high while VDD rises, the converter starts in the slow range whatever RANGE is, and fails the zero-input frequency and sensitivity rows until EN is next low |
 | FOUT | output | Rail-to-rail, about 50% duty, f0 + K Vd |
 
 This datasheet gives the fast range (RANGE low). The slow range's rows and their figures are in the README's results table, until its model parameters and the counter's longer window are added here.
@@ -39,6 +39,7 @@ This datasheet gives the fast range (RANGE low). The slow range's rows and their
 | Condition | Range |
 |---|---|
 | Supply VDD | 1.6 to 1.95 V |
+| EN at power-up | low while VDD rises, until VDD is within 1.6 to 1.95 V |
 | Temperature | 0 to 70 C |
 | Input | +-200 mV differential at 0.9 V common mode, each input through 10 kOhm |
 | IREF | 10 uA from its own supply, not counted in the supply current |
@@ -122,7 +123,7 @@ With VCM forced to 0 or to 1.6 V at the start of power-down (`signoff sim signof
 
 ## Model
 
-model/vfc_model.sv has the ports of the converter, with VINP and VINN as reals, and runs in Icarus (-g2012) and Verilator (--timing). EN low stops it at once with FOUT low. It clamps IP - IN to +-2 Is and schedules no edge while Ichg is zero or below, and it integrates the charge across input changes.
+model/vfc_model.sv has the ports of the converter except RANGE, with VINP and VINN as reals, and models the fast range only. It runs in Icarus (-g2012) and Verilator (--timing). EN low stops it at once with FOUT low. It clamps IP - IN to +-2 Is and schedules no edge while Ichg is zero or below, and it integrates the charge across input changes.
 
 The model bench (bench model, `python3 benches/model.py`) measures the parameters from block runs at each corner and never from the converter's own frequency:
 
