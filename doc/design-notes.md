@@ -210,6 +210,8 @@ We keep the comparators on the quarter bias and switch RD instead (DR31). At ful
 
 - **Periods 2.5 ns short at random (vfc_static, ff_hot).** The first plots of vfc_static showed one level at ff_hot (-100 mV) 0.24 %FS off its neighbours. A scratch deck holding -100 mV at ff_hot printed every period: with the default 2 ns limit on the time step, periods of 562.3 ns and 564.9 ns alternated irregularly, and with 1 ns or 0.5 ns every period read 564.8 ns. The comparator's fast edge was being placed on a coarse step. The converter benches (vfc, vfc_static, drift, k_drift) now run with 1 ns steps at most, which was also faster (60 s against about 150 s for that deck).
 
+- **vfc_static_slow ran past the 30-minute run limit (CI, clean clone).** On a CI run with eight runs side by side, vfc_static_slow took 1,637 s at ss_cold and had not finished after 30 minutes at tt and ff_hot, so function_static_slow gave no value and vfc ended SIGNOFF FAIL. An earlier CI run of the same commit on the same machine had finished it. vfc_static took 1,003 to 1,146 s. The benches are unchanged, because a shorter dwell or a coarser step would change the figures. Both static benches now have `minutes = 60` in signoff/vfc.toml and crossings/crossings.toml.
+
 ## Model
 
 - **Icarus ran out of memory at an input step.** The first model integrated the charge with a timer of (C Vth - charge) / Ichg. When the input changed a few femtocoulombs short of the threshold, the remaining time rounded to zero at the 1 ps precision, the charge never grew, and the loop spun at one time step. The threshold is now reached when the timer itself fires, and the charge is only integrated when an input change wakes the loop first.
